@@ -1,0 +1,114 @@
+======================================
+dock-coil design review of the plan
+======================================
+
+1. Result
+=========
+
+The plan was reviewed against the specification before design work, by
+reading and phasor arithmetic alone. Eight faults were found and fixed in the
+plan, and no limit was eased. A second reading of the plan later added three
+cases, which are listed in section 3. Each row below names the test or run
+that covers the fault, and says plainly where that test is not built yet.
+
+2. Findings of the first review
+===============================
+
+The table gives the failing case, its severity, the fix and the covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sampler took both tank zero crossings, so a leading and a lagging
+       tank gave the same votes and the search ended at code 0 or 31. The
+       divide-by-2 flop had no reset.
+     - blocks residual phase and coil current
+     - Only the falling crossing is sampled, once a carrier period, on the
+       quadrature carrier. Both selector flops reset on RST_N. An odd
+       majority of 5 votes
+     - trim bench at three L1 (built); link bench in-circuit trim (built);
+       make target with both divide-by-2 start states (not built yet); FSM
+       bench case with an alternating PD (not built yet)
+   * - A sign-only search stops 0 to 1 LSB to one side, and the drive path's
+       resistive angle and the DRV duty were left out of the phase budget.
+     - blocks residual phase
+     - HALF unit off during the search and on after it. Fixed 0.36 ns on the
+       sampling edge for the path angle. DRV duty held by design
+     - residual_phase rows (built, pending until met at every corner);
+       duty_cycle rows (built)
+   * - The fixed tank capacitance used the lossless value at 1.1 uH, so code
+       0 still left the tank 13 to 15 degrees off.
+     - blocks residual phase at 1.1 uH
+     - 43 pF board tank capacitor, so the off-chip total with the drive
+       path's Norton capacitance is about 50 pF. TRIM_RANGE flags codes 0 and
+       31
+     - trim bench at 1.1 uH (built); make target that a trim at 0.9 uH ends
+       above code 15 (not built yet)
+   * - The drive path and the bank bias resistors load the tank to about
+       930 Ohm, so the amplitude ratio fell to 0.81 and the coil current to
+       12.7 mA at ss_hot.
+     - blocks coil current
+     - C_D set against the loaded tank. Bank bias of at least 100 kOhm
+       across the tank
+     - coil_current and tank_overswing rows (built)
+   * - The window between the 13 mA and 0.2 V rows is narrower than the
+       tank resistance spread over L1 of 0.9 to 1.1 uH.
+     - risks the pad diodes at the coil range ends
+     - Rows are at 1.0 uH. The coil keeps Q 8 at every L1. See also case 2
+       of section 3
+     - make targets at 0.9 uH, 1.62 V and 1.1 uH, 1.98 V (not built yet)
+   * - VMID charging through 100 kOhm into 100 nF was still far from
+       mid-supply at the tester's trim, so PD was constant.
+     - risks trim in use
+     - 10 nF VMID bypass. The FSM starts only with TX_EN high, and TRIM_RANGE
+       flags end codes
+     - FSM cases with TX_EN low and PD stuck, run in the co-simulation while
+       the FSM was built (the self-checking FSM bench is not built yet)
+   * - Turning a bank bit on kicks the tank by about 0.2 V.
+     - risks tank overswing and the pad diodes
+     - Bank gates ramp through 150 kOhm into about 0.5 pF
+     - tank_overswing taken over the whole link run, trim included (built)
+   * - In the mux, the divide-by-2 flop and a data flop switched on the same
+       edge and let a 40 to 100 ps wrong pulse through at each reversal.
+     - risks power and the envelope
+     - The mux selects Q or Q_N between edges and one PH flop retimes it
+     - driver bench min_pulse_ns with a reversal at every symbol (built)
+
+3. Cases of the second reading
+==============================
+
+The table gives each case, what was done with it, and the covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - The trim code lived only in the FSM's registers, so a reset or power
+       cycle lost it and left the tank about 50 degrees off.
+     - blocks coil current in use
+     - Static TRIM_SET[4:0] pins drive the bank, with HALF on, whenever
+       TRIM_EN is low. TRIM_CODE stays the read-out
+     - link bench, whose tester writes the read-out code to TRIM_SET before
+       transmitting (built); a case that resets, applies the stored code and
+       transmits (not built yet, listed as pending)
+   * - A C_D about 5 % lower meets both amplitude rows at the ends of the
+       coil range.
+     - risks the pad diodes at 1.1 uH
+     - C_D is 6.2 pF, 7 % under the plan's 6.7 pF, because the drive edge
+       also steps the tank through the traps' high-frequency path. Whether
+       both rows hold at the L1 ends is open until those runs exist
+     - make targets at the L1 ends (not built yet, listed as pending)
+   * - Transmitting before VMID settles drives the tank far below VSS.
+     - risks the pad diodes after power-up
+     - TX_EN must stay low until 5 ms after VDD is stable, in every mode. The
+       datasheet states it as an operating condition
+     - not simulated, listed as pending

@@ -1,0 +1,219 @@
+# ==========================================================================
+# figures.py    Link, driver and trim figures from records
+# ==========================================================================
+
+import math
+
+import numpy as np
+
+from .waveform import EDGE_SLACK, InputError, Spectrum, crossings, marker_window, whole_periods
+
+STEADY_PERIODS    = 10
+SYMBOL_PERIODS    = 4
+ENVELOPE_STEP     = 1e-9
+RECOVERY_SHARE    = 0.8
+DUTY_SKIP_PERIODS = 2
+TRIM_DELAY        = 300e-9
+TRIM_PERIODS      = 10
+
+LINK_COLUMNS   = ("tank", "drv", "icoil", "isup", "data", "carrier_win", "bpsk_win")
+LINK_PARAMS    = ("vdd", "f_carrier", "symbol_s")
+DRIVER_COLUMNS = ("drv", "data", "carrier_win", "bpsk_win")
+DRIVER_PARAMS  = ("vdd", "f_carrier")
+CODE_BITS      = 5
+TRIM_COLUMNS   = ("tank", "drv", "done") + tuple(f"code{bit}" for bit in range(CODE_BITS))
+TRIM_PARAMS    = ("vdd", "f_carrier", "l_bond", "r_bond", "l3", "c3", "r3",
+                  "l5", "c5", "r5", "cd")
+
+
+def wrap_degrees(angle):
+    """Wrap to (-180, 180]."""
+    wrapped = math.fmod(angle, 360.0)
+    if wrapped <= -180.0:
+        wrapped += 360.0
+    elif wrapped > 180.0:
+        wrapped -= 360.0
+    return wrapped
+
+
+def last_periods(window, period, count, what):
+    start, stop = window
+    if whole_periods(start, stop, period) < count:
+        raise InputError(f"{what} window is shorter than {count} periods")
+    return stop - count * period
+
+
+# ==========================================================================
+# Link
+# ==========================================================================
+
+def envelope(spectrum, record):
+    """2|c1| over one period centred on every 1 ns grid point."""
+    half = spectrum.period / 2
+    first = math.ceil((record.start + half) / ENVELOPE_STEP - 1e-9)
+    last = math.floor((record.stop - half) / ENVELOPE_STEP + 1e-9)
+    if last <= first:
+        raise InputError("record is shorter than one carrier period")
+    times = np.arange(first, last + 1) * ENVELOPE_STEP
+    times = times[(times - half >= record.start) & (times + half <= record.stop)]
+    values = 2 * np.abs(spectrum.coefficient(1, times - half, 1))
+    return times, values
+
+
+def recovery(times, values, threshold, reversal, boundary, period):
+    """Recovery time after one reversal and whether it recovered."""
+    inside = (times >= reversal) & (times < boundary)
+    dipped = inside & (values < threshold)
+    if not dipped.any():
+        return period / 2, True
+    dip = times[np.argmax(dipped)]
+    back = inside & (times >= reversal + period / 2) & (times >= dip) & (values >= threshold)
+    if not back.any():
+        return boundary - reversal, False
+    return times[np.argmax(back)] - reversal, True
+
+
+def link_figures(record, params):
+    vdd = params["vdd"]
+    symbol = params["symbol_s"]
+    level = vdd / 2
+    coil = Spectrum(record.time, record["icoil"], params["f_carrier"])
+    period = coil.period
+    carrier = marker_window(record, "carrier_win", level)
+    bpsk = marker_window(record, "bpsk_win", level)
+    figures = {}
+
+    # Amplitude and harmonic
+    steady_start = last_periods(carrier, period, STEADY_PERIODS, "carrier")
+    c1 = coil.coefficient(1, steady_start, STEADY_PERIODS)
+    c3 = coil.coefficient(3, steady_start, STEADY_PERIODS)
+    if abs(c1) == 0:
+        raise InputError("coil current has no fundamental")
+    figures["coil_pp_ma"] = 2 * abs(c1) * 1e3
+    figures["h3_dbc"] = 20 * math.log10(max(abs(c3), 1e-300) / abs(c1))
+
+    # Overswing
+    tank = record["tank"]
+    figures["tank_beyond_rail_v"] = float(max(np.max(tank - vdd), np.max(-tank)))
+
+    # Envelope recovery
+    times, values = envelope(coil, record)
+    steady_mask = (times >= steady_start) & (times <= carrier[1])
+    if not steady_mask.any():
+        raise InputError("no envelope samples in the steady carrier")
+    threshold = RECOVERY_SHARE * float(np.mean(values[steady_mask]))
+    edges, _ = crossings(record.time, record["data"], level)
+    reversals = edges[(edges >= bpsk[0]) & (edges <= bpsk[1])]
+    if reversals.size == 0:
+        raise InputError("no data reversal in the BPSK window")
+    boundaries = np.append(reversals[1:], record.stop)
+    worst, unrecovered = 0.0, 0
+    for reversal, boundary in zip(reversals, boundaries):
+        time, recovered = recovery(times, values, threshold, reversal, boundary, period)
+        worst = max(worst, time)
+        unrecovered |= not recovered
+    figures["envelope_ns"] = worst * 1e9
+    figures["envelope_unrecovered"] = unrecovered
+    figures["reversals"] = int(reversals.size)
+
+    # Symbol decisions
+    reference = np.angle(c1, deg=True)
+    count = int(math.floor((bpsk[1] - bpsk[0]) / symbol + EDGE_SLACK))
+    if count < 1:
+        raise InputError("BPSK window holds no whole symbol")
+    if symbol < SYMBOL_PERIODS * period:
+        raise InputError("symbol is shorter than its decision periods")
+    ends = bpsk[0] + (np.arange(count) + 1) * symbol
+    sent = record.at("data", ends - symbol / 2) > level
+    phases = np.angle(coil.coefficient(1, ends - SYMBOL_PERIODS * period,
+                                       SYMBOL_PERIODS), deg=True)
+    received = np.array([abs(wrap_degrees(phase - reference)) > 90 for phase in phases])
+    figures["symbol_errors"] = int(np.count_nonzero(sent != received))
+    figures["symbols"] = count
+
+    # Power
+    periods = whole_periods(bpsk[0], bpsk[1], period)
+    if periods < 1:
+        raise InputError("BPSK window is shorter than one period")
+    supply = Spectrum(record.time, vdd * record["isup"], params["f_carrier"])
+    power = supply.mean(bpsk[0], periods)
+    figures["power_uw"] = power * 1e6
+    figures["energy_nj"] = power * symbol * 1e9
+    return figures
+
+
+# ==========================================================================
+# Driver
+# ==========================================================================
+
+def driver_figures(record, params):
+    level = params["vdd"] / 2
+    start, stop = marker_window(record, "carrier_win", level)
+    times, sense = crossings(record.time, record["drv"], level)
+
+    # Duty from whole periods opened by rising crossings
+    inside = (times >= start) & (times <= stop)
+    window_times, window_sense = times[inside], sense[inside]
+    rising = window_times[window_sense > 0][DUTY_SKIP_PERIODS:]
+    if rising.size < 2:
+        raise InputError("carrier window holds no whole DRV period after the skipped ones")
+    high = 0.0
+    for opening, closing in zip(rising[:-1], rising[1:]):
+        falls = window_times[(window_sense < 0) & (window_times > opening) & (window_times < closing)]
+        if falls.size != 1:
+            raise InputError(f"DRV period at {opening:.4g} s has {falls.size} falling crossings")
+        high += falls[0] - opening
+    duty = high / (rising[-1] - rising[0])
+
+    # Shortest pulse
+    after = times[times >= start]
+    if after.size < 2:
+        raise InputError("DRV has fewer than two crossings after the carrier starts")
+    pulses = np.diff(after)
+    return {"duty_pct": duty * 100, "min_pulse_ns": float(np.min(pulses)) * 1e9}
+
+
+# ==========================================================================
+# Trim
+# ==========================================================================
+
+def trap_impedance(omega, inductance, capacitance, resistance):
+    branch = resistance + 1j * omega * inductance
+    shunt = 1 / (1j * omega * capacitance)
+    return branch * shunt / (branch + shunt)
+
+
+def path_impedance(params):
+    omega = 2 * math.pi * params["f_carrier"]
+    return (params["r_bond"] + 1j * omega * params["l_bond"]
+            + trap_impedance(omega, params["l3"], params["c3"], params["r3"])
+            + trap_impedance(omega, params["l5"], params["c5"], params["r5"])
+            + 1 / (1j * omega * params["cd"]))
+
+
+def trim_figures(record, params):
+    level = params["vdd"] / 2
+    frequency = params["f_carrier"]
+    period = 1.0 / frequency
+
+    # Window after done
+    times, sense = crossings(record.time, record["done"], level)
+    rising = times[sense > 0]
+    if rising.size == 0:
+        raise InputError("done never rises")
+    start = rising[0] + TRIM_DELAY
+    if start + TRIM_PERIODS * period > record.stop:
+        raise InputError("record ends before the trim window closes")
+
+    # Tank against the Norton current
+    tank = Spectrum(record.time, record["tank"], frequency).coefficient(1, start, TRIM_PERIODS)
+    drive = Spectrum(record.time, record["drv"], frequency).coefficient(1, start, TRIM_PERIODS)
+    norton = drive / path_impedance(params)
+    if abs(tank) == 0 or abs(norton) == 0:
+        raise InputError("tank or DRV has no fundamental in the trim window")
+    signed = wrap_degrees(math.degrees(np.angle(tank) - np.angle(norton)))
+
+    # Code at the end of the record
+    code = sum(1 << bit for bit in range(CODE_BITS)
+               if record[f"code{bit}"][-1] > level)
+    return {"phase_signed_deg": signed, "phase_deg": abs(signed), "code": code}

@@ -1,0 +1,51 @@
+# ==========================================================================
+# post.py    Bench figures as name = value lines
+# ==========================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import figures
+from .waveform import InputError, read_params, read_record
+
+BENCHES = {
+    "link":   (figures.LINK_COLUMNS,   figures.LINK_PARAMS,   figures.link_figures),
+    "driver": (figures.DRIVER_COLUMNS, figures.DRIVER_PARAMS, figures.driver_figures),
+    "trim":   (figures.TRIM_COLUMNS,   figures.TRIM_PARAMS,   figures.trim_figures),
+}
+
+
+def evaluate(bench, folder):
+    columns, names, compute = BENCHES[bench]
+    folder = Path(folder)
+    params = read_params(folder / f"{bench}.par", names)
+    record = read_record(folder / f"{bench}.dat", columns)
+    return compute(record, params)
+
+
+def format_value(value):
+    if isinstance(value, (bool, int)):
+        return str(int(value))
+    return format(float(value), ".9g")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dockcoil.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?",
+                        default=os.environ.get("SIGNOFF_DIR") or ".")
+    arguments = parser.parse_args(argv)
+    try:
+        results = evaluate(arguments.bench, arguments.folder)
+    except (InputError, OSError, UnicodeDecodeError) as error:
+        print(f"dockcoil.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

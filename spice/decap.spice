@@ -1,0 +1,9 @@
+* ==========================================================================
+* decap.spice    On-chip supply decoupling
+* ==========================================================================
+* About 300 pF of thin-oxide gate. The 6 um channel length is chosen for
+* its series resistance, about 1.7 Ohm in all, which damps the resonance
+* with the 1 nH supply bond wires near critically.
+.subckt decap VDD VSS
+XC VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=6.0 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1200
+.ends decap

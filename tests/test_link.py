@@ -1,0 +1,273 @@
+# ==========================================================================
+# test_link.py    Link figures on synthetic BPSK records
+# ==========================================================================
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dockcoil.post import evaluate
+from dockcoil.waveform import InputError
+
+ROOT      = Path(__file__).resolve().parent.parent
+VDD       = 1.8
+FREQUENCY = 20e6
+PERIOD    = 1 / FREQUENCY
+OMEGA     = 2 * math.pi * FREQUENCY
+SYMBOL    = 400e-9
+AMPLITUDE = 8e-3
+PHASE     = 0.7
+H3_DBC    = -58.0
+EDGE      = 0.3e-9
+CARRIER   = (0.1e-6, 1.1e-6)
+DATA_LAG  = 5e-9
+I_BPSK    = 400e-6
+I_OTHER   = 1e-3
+
+
+# ==========================================================================
+# Synthetic record
+# ==========================================================================
+
+def ramp_knots(edges, low, high, initial, stop):
+    """Knots of a two-level signal toggling at edges with 0.3 ns ramps."""
+    times, values, level = [0.0], [initial], initial
+    for edge in edges:
+        other = high if level == low else low
+        times += [edge - EDGE / 2, edge + EDGE / 2]
+        values += [level, other]
+        level = other
+    times.append(stop)
+    values.append(level)
+    return np.array(times), np.array(values)
+
+
+def amplitude_pieces(coil_bits, taus, start, coil_lead=0.0):
+    """Signed amplitude pieces (start, a0, target, tau), bit 0 is +A."""
+    pieces = [(0.0, AMPLITUDE, AMPLITUDE, 1.0)]
+    level = 0
+    for index, bit in enumerate(coil_bits):
+        if bit != level:
+            begin = start + index * SYMBOL + DATA_LAG - coil_lead
+            a0 = signed_amplitude(np.array([begin]), pieces)[0]
+            tau = taus[min(len(pieces) - 1, len(taus) - 1)]
+            pieces.append((begin, a0, AMPLITUDE * (1 - 2 * bit), tau))
+            level = bit
+    return pieces
+
+
+def signed_amplitude(time, pieces):
+    result = np.empty_like(time)
+    for number, (begin, a0, target, tau) in enumerate(pieces):
+        end = pieces[number + 1][0] if number + 1 < len(pieces) else np.inf
+        mask = (time >= begin) & (time < end)
+        result[mask] = target + (a0 - target) * np.exp(-(time[mask] - begin) / tau)
+    return result
+
+
+def exact_envelope(t, piece):
+    """2|c1| over one period centred on t, for a window inside one piece."""
+    begin, a0, target, tau = piece
+    half = PERIOD / 2
+    decay = np.exp(-(t - begin) / tau)
+    u = half / tau
+    mean = target + (a0 - target) * decay * math.sinh(u) / u
+    p = 1 / tau + 2j * OMEGA
+    ripple = ((a0 - target) / PERIOD * decay * np.exp(-2j * OMEGA * t)
+              * (np.exp(p * half) - np.exp(-p * half)) / p)
+    return 2 * np.abs(mean * np.exp(2j * PHASE) - ripple)
+
+
+def expected_recovery(piece):
+    begin = piece[0]
+    grid = np.arange(math.ceil((begin + PERIOD / 2) / 1e-9), math.ceil((begin + 2e-6) / 1e-9)) * 1e-9
+    values = exact_envelope(grid, piece)
+    first = np.argmax(values >= 0.8 * 2 * AMPLITUDE)
+    assert values[first] >= 0.8 * 2 * AMPLITUDE
+    return grid[first] - begin
+
+
+def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0.05),
+               tail=60e-9, bpsk_marker=True, coil_lead=0.0):
+    coil_bits = bits if coil_bits is None else coil_bits
+    start = CARRIER[1]
+    bpsk_stop = start + len(bits) * SYMBOL + 10e-9
+    stop = bpsk_stop + tail
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.005e-9, 0.1e-9, int(stop / 0.04e-9))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+
+    # Knots of the two-level signals
+    edges = [start + index * SYMBOL + DATA_LAG for index in range(len(bits))
+             if bits[index] != (bits[index - 1] if index else 0)]
+    data_knots = ramp_knots(edges, 0.0, VDD, 0.0, stop)
+    carrier_knots = ramp_knots(list(CARRIER), 0.0, VDD, 0.0, stop)
+    bpsk_edges = [start, bpsk_stop] if bpsk_marker else []
+    bpsk_knots = ramp_knots(bpsk_edges, 0.0, VDD, 0.0, stop)
+    top_time, bottom_time = 0.3e-6, 0.7e-6
+    time = np.unique(np.concatenate((time, data_knots[0], carrier_knots[0], bpsk_knots[0],
+                                     [top_time, bottom_time, stop])))
+
+    # Coil current, smaller early in the carrier window
+    pieces = amplitude_pieces(coil_bits, taus, start, coil_lead)
+    signed = signed_amplitude(time, pieces)
+    signed[time < 0.5e-6] *= 0.5
+    icoil = (signed * np.sin(OMEGA * time + PHASE)
+             + AMPLITUDE * 10 ** (H3_DBC / 20) * np.sin(3 * OMEGA * time - 1.1))
+
+    # Tank with one spike above and one below the rails
+    tank = 0.9 + 0.5 * np.sin(OMEGA * time)
+    for when, peak in ((top_time, VDD + tank_peaks[0]), (bottom_time, -tank_peaks[1])):
+        base = 0.9 + 0.5 * math.sin(OMEGA * when)
+        tank += np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, peak - base, 0.0])
+
+    # Supply current, its own level in the BPSK window
+    inside = (time >= start) & (time <= bpsk_stop)
+    isup = np.where(inside, I_BPSK, I_OTHER) + 0.5e-3 * np.sin(OMEGA * time) + 0.2e-3 * np.sin(2 * OMEGA * time + 1)
+
+    columns = {
+        "tank": tank,
+        "drv": 0.9 + 0.9 * np.sin(OMEGA * time),
+        "icoil": icoil,
+        "isup": isup,
+        "data": np.interp(time, *data_knots),
+        "carrier_win": np.interp(time, *carrier_knots),
+        "bpsk_win": np.interp(time, *bpsk_knots),
+    }
+    write(folder / "link.dat", time, columns)
+    (folder / "link.par").write_text(f"vdd {VDD}\nf_carrier {FREQUENCY:g}\nsymbol_s {SYMBOL:g}\n")
+    return pieces
+
+
+def write(path, time, columns):
+    data = np.column_stack([time] + list(columns.values()))
+    header = " ".join(f"{name:<15}" for name in ["time"] + list(columns))
+    np.savetxt(path, data, fmt="% .10e", header=header, comments=" ")
+
+
+# ==========================================================================
+# Figures
+# ==========================================================================
+
+def test_amplitude_harmonic_power(tmp_path):
+    build_link(tmp_path, [0, 1, 1, 0, 1, 0])
+    figures = evaluate("link", tmp_path)
+    assert figures["coil_pp_ma"] == pytest.approx(2 * AMPLITUDE * 1e3, rel=1e-3)
+    assert figures["h3_dbc"] == pytest.approx(H3_DBC, abs=0.05)
+    assert figures["power_uw"] == pytest.approx(VDD * I_BPSK * 1e6, rel=1e-4)
+    assert figures["energy_nj"] == pytest.approx(VDD * I_BPSK * SYMBOL * 1e9, rel=1e-4)
+    assert figures["symbols"] == 6
+    assert figures["symbol_errors"] == 0
+    assert figures["reversals"] == 4
+
+
+@pytest.mark.parametrize("peaks", [(0.15, 0.05), (0.05, 0.15), (-0.2, -0.3)])
+def test_tank_beyond_rail(tmp_path, peaks):
+    build_link(tmp_path, [0, 1, 0], tank_peaks=peaks)
+    figures = evaluate("link", tmp_path)
+    assert figures["tank_beyond_rail_v"] == pytest.approx(max(peaks), abs=1e-6)
+
+
+@pytest.mark.parametrize("taus", [(118e-9, 80e-9), (80e-9, 118e-9)])
+def test_envelope_worst_of_two(tmp_path, taus):
+    pieces = build_link(tmp_path, [0, 0, 1, 1, 1, 0, 0, 0], taus=taus)
+    figures = evaluate("link", tmp_path)
+    recoveries = [expected_recovery(piece) for piece in pieces[1:]]
+    assert recoveries[taus.index(118e-9)] == pytest.approx(118e-9 * math.log(10), abs=5e-9)
+    assert figures["envelope_ns"] == pytest.approx(max(recoveries) * 1e9, abs=1.1)
+    assert figures["envelope_unrecovered"] == 0
+    assert figures["reversals"] == 2
+
+
+def test_envelope_counts_from_half_period(tmp_path):
+    # The coil reverses in 2 ns, 15 ns ahead of DATA, and is back at 80 % about
+    # 10 ns after the DATA edge, so the figure is held at T/2.
+    build_link(tmp_path, [0, 1, 1], taus=(2e-9,), coil_lead=15e-9)
+    figures = evaluate("link", tmp_path)
+    assert figures["envelope_ns"] == pytest.approx(PERIOD / 2 * 1e9, abs=1.1)
+    assert figures["envelope_unrecovered"] == 0
+
+
+def test_envelope_unrecovered(tmp_path):
+    build_link(tmp_path, [0, 1, 0, 0, 0], taus=(300e-9, 80e-9))
+    figures = evaluate("link", tmp_path)
+    assert figures["envelope_ns"] == pytest.approx(SYMBOL * 1e9, abs=0.1)
+    assert figures["envelope_unrecovered"] == 1
+
+
+def test_envelope_without_dip(tmp_path):
+    # Data reverses twice but the coil never follows, so each reversal counts T/2.
+    build_link(tmp_path, [0, 1, 0, 0], coil_bits=[0, 0, 0, 0])
+    figures = evaluate("link", tmp_path)
+    assert figures["envelope_ns"] == pytest.approx(PERIOD / 2 * 1e9)
+    assert figures["symbol_errors"] == 1
+
+
+@pytest.mark.parametrize("wrong", [1, 3])
+def test_planted_symbol_error(tmp_path, wrong):
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    coil_bits = list(bits)
+    coil_bits[wrong] = 1 - coil_bits[wrong]
+    build_link(tmp_path, bits, coil_bits=coil_bits, taus=(118e-9,) * 8)
+    figures = evaluate("link", tmp_path)
+    assert figures["symbol_errors"] == 1
+    assert figures["symbols"] == 8
+
+
+# ==========================================================================
+# Bad inputs
+# ==========================================================================
+
+def test_no_bpsk_window(tmp_path):
+    build_link(tmp_path, [0, 1, 0], bpsk_marker=False)
+    with pytest.raises(InputError, match="bpsk_win"):
+        evaluate("link", tmp_path)
+
+
+def test_no_reversal(tmp_path):
+    build_link(tmp_path, [0, 0, 0])
+    with pytest.raises(InputError, match="reversal"):
+        evaluate("link", tmp_path)
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "dockcoil.post", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_cli_prints_figures(tmp_path):
+    build_link(tmp_path, [0, 1, 1, 0])
+    result = run_cli("link", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names == ["coil_pp_ma", "h3_dbc", "tank_beyond_rail_v", "envelope_ns",
+                     "envelope_unrecovered", "reversals", "symbol_errors", "symbols",
+                     "power_uw", "energy_nj"]
+    assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
+
+
+@pytest.mark.parametrize("damage", ["no_dat", "no_par", "column", "garbled"])
+def test_cli_fails_on_bad_input(tmp_path, damage):
+    build_link(tmp_path, [0, 1, 0])
+    data = tmp_path / "link.dat"
+    lines = data.read_text().splitlines()
+    if damage == "no_dat":
+        data.unlink()
+    elif damage == "no_par":
+        (tmp_path / "link.par").unlink()
+    elif damage == "column":
+        lines[0] = lines[0].replace("bpsk_win", "bpsk_x")
+        data.write_text("\n".join(lines) + "\n")
+    else:
+        lines[500] = lines[500][:30] + " garbage"
+        data.write_text("\n".join(lines) + "\n")
+    result = run_cli("link", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
