@@ -11,7 +11,8 @@
 module tester #(
     parameter bit       DRIVER     = 1'b0,
     parameter bit [4:0] DRIVER_SET = 5'd11,
-    parameter bit [6:0] PRBS_SEED  = 7'b1011010
+    parameter bit [6:0] PRBS_SEED  = 7'b1011010,
+    parameter int       RESET_EDGES = 4
 ) (
     input  logic       clk40,
     input  logic       done,
@@ -74,15 +75,17 @@ module tester #(
 
         case (phase)
             RESET: begin
-                if (edges == STEP_EDGES - 1) begin
+                if (edges == RESET_EDGES - 1) begin
                     rst_n <= 1'b1;
                     phase <= POWER;
                     edges <= 0;
                 end
             end
 
+            // TX_EN comes at the same edge whatever RESET_EDGES is, so a late
+            // reset release moves the divide-by-2 phase against the data.
             POWER: begin
-                if (edges == STEP_EDGES - 1) begin
+                if (edges == 2 * STEP_EDGES - RESET_EDGES - 1) begin
                     tx_en <= 1'b1;
                     edges <= 0;
                     if (DRIVER) begin
@@ -162,8 +165,9 @@ endmodule
 // d_cosim lists every vector most significant bit first, so in_bus[6] is
 // CLK40 and out_bus[10] is RST_N.
 module tester_cosim #(
-    parameter bit       DRIVER     = 1'b0,
-    parameter bit [4:0] DRIVER_SET = 5'd11
+    parameter bit       DRIVER      = 1'b0,
+    parameter bit [4:0] DRIVER_SET  = 5'd11,
+    parameter int       RESET_EDGES = 4
 ) (
     input  logic [6:0]  in_bus,
     output logic [10:0] out_bus
@@ -173,8 +177,9 @@ module tester_cosim #(
     logic [4:0] trim_set;
 
     tester #(
-        .DRIVER     (DRIVER),
-        .DRIVER_SET (DRIVER_SET)
+        .DRIVER      (DRIVER),
+        .DRIVER_SET  (DRIVER_SET),
+        .RESET_EDGES (RESET_EDGES)
     ) sequence_gen (
         .clk40       (in_bus[6]),
         .done        (in_bus[5]),

@@ -20,6 +20,20 @@ diode failed. The pads now use the kit's ESD variants (pw2nd_05v5_esd and
 pd2nw_05v5_esd), which replace that resistance by 1.1 Ohm, and the operating
 point converges.
 
+1.2 Kit diodes at the tank pad stopped the transient
+----------------------------------------------------
+
+The trim at 1.1 uH stopped with a time step too small, each time at a DRV
+falling edge near the tank's negative peak, when the tank pad went about
+0.1 V below VSS. Changing the integration method, the tolerances, gmin,
+itl4, rshunt, minbreak, the time step or the clock's phase only moved the
+stop, and the same run finished once the tank pad's ESD diodes were taken
+out. The kit's diode models (plain and ESD variants) behave this way at
+forward bias here. The pads now model their ESD diodes as the drain
+junctions of an off grounded-gate NMOS and an off PMOS with its gate at VDD,
+of about the same junction area, which is the structure of a clamp in any
+case.
+
 2. Devices
 ==========
 
@@ -60,6 +74,18 @@ through the bank's on capacitors. The tank reached 0.21 V beyond the rail at
 0.85 at tt), and the last pre-driver stage is half as wide, which slows the
 DRV edge without changing the output stage's R_on.
 
+3.3 Off bank drains sat below VMID
+----------------------------------
+
+In a trim at 1.1 uH the off drains swung from -0.46 to 1.70 V, with their DC
+level near 0.65 V instead of VMID. The bias switch (0.42 um wide, 4 um long)
+had several hundred kOhm of channel with VMID on its source, so it and not
+the 200 kOhm common resistor set how fast a drain recovered after its bit
+turned off, and the junction diode clamped the negative peaks meanwhile. The
+bias switch is now 0.5 um long. Note that the drain of a bit that turns off
+starts at VSS and needs a few microseconds to settle at VMID, so during a
+search the off drains still go below -0.2 V for a while.
+
 4. Trim logic co-simulation
 ===========================
 
@@ -70,3 +96,16 @@ A second d_cosim instance on Icarus failed with "This VVP simulation has
 already run and can not be reused". The benches need the FSM and the tester
 together, so the FSM runs on Icarus and the tester on Verilator. Both models
 set irreversible=2, because two instances at the default crash ngspice.
+
+5. Simulation time
+==================
+
+5.1 Link bench rate
+-------------------
+
+The link bench at tt on the schematic took 12.1 minutes of CPU for its
+10.9 us (36.3 minutes for the three supply points together), which is
+66 s of CPU per simulated microsecond. That is above the 20 to 40 s that
+was planned, because the FSM and the tester run as two co-simulations and
+the time step is held to 0.1 ns. The link pattern was kept, since a whole
+CI run still fits within its time on 8 cores.

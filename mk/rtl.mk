@@ -18,9 +18,13 @@ RTL_TESTER   := benches/tester.sv
 TESTER_PARAMS_link   := -GDRIVER=0
 TESTER_PARAMS_driver := -GDRIVER=1
 
+# one more CLK40 edge in reset starts the divide-by-2 flop in its other phase
+TESTER_PARAMS_late   := -GDRIVER=0 -GRESET_EDGES=5
+
 .PHONY: rtl rtl-lint rtl-clean
 
-rtl: $(RTL_BUILD)/trim_fsm.vvp $(RTL_BUILD)/tester_link.so $(RTL_BUILD)/tester_driver.so
+rtl: $(RTL_BUILD)/trim_fsm.vvp $(RTL_BUILD)/tester_link.so $(RTL_BUILD)/tester_driver.so \
+     $(RTL_BUILD)/tester_late.so
 
 # --------------------------------------------------------------------------
 # trim_fsm on Icarus (ivlng)

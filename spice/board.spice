@@ -40,21 +40,24 @@ LVSS   0        vss_w    {l_bond}
 RVSS   vss_w    vss      {r_bond}
 
 * --------------------------------------------------------------------------
-* Pads with ESD diodes
+* Pads with ESD clamps
 * --------------------------------------------------------------------------
-* The kit's ESD variants are used because the plain pd2nw_05v5, with its
-* 0.6 nOhm series resistance, stops the operating point from converging.
-* The zero-volt sources only measure the diode currents.
-CPDRV   drv      vss       {c_pad}
-VDNDRV  vss      dn_drv   0
-XDNDRV  dn_drv   drv      sky130_fd_pr__diode_pw2nd_05v5_esd area=100 perim=40
-VDPDRV  dp_drv   vdd      0
-XDPDRV  drv      dp_drv   sky130_fd_pr__diode_pd2nw_05v5_esd area=100 perim=40
-CPTANK  tank     vss       {c_pad}
-VDNTANK vss      dn_tank  0
-XDNTANK dn_tank  tank     sky130_fd_pr__diode_pw2nd_05v5_esd area=100 perim=40
-VDPTANK dp_tank  vdd      0
-XDPTANK tank     dp_tank  sky130_fd_pr__diode_pd2nw_05v5_esd area=100 perim=40
+* Each pad has a grounded-gate NMOS to VSS and a PMOS with its gate at VDD,
+* both off, whose drain junctions are the ESD diodes. The kit's diode models
+* were tried first and stopped the transient with a time step too small
+* once the tank pad went below VSS, while the MOS junction converges. The
+* zero-volt sources only measure the clamp currents, positive when a clamp
+* conducts.
+CPDRV   drv      vss      {c_pad}
+VDNDRV  dn_drv   drv      0
+XDNDRV  dn_drv   vss  vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=100 as=20 pd=45 ps=45
+VDPDRV  drv      dp_drv   0
+XDPDRV  dp_drv   vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=100 as=20 pd=45 ps=45
+CPTANK  tank     vss      {c_pad}
+VDNTANK dn_tank  tank     0
+XDNTANK dn_tank  vss  vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=100 as=20 pd=45 ps=45
+VDPTANK tank     dp_tank  0
+XDPTANK dp_tank  vdd  vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=100 as=20 pd=45 ps=45
 LDRV    drv      drv_w    {l_bond}
 RDRV    drv_w    drv_b    {r_bond}
 LTANK   tank     tank_w   {l_bond}

@@ -9,7 +9,8 @@
 * a MIM pad of side PAD), so it ramps over about 160 ns and a code change
 * does not kick the tank. The weak bias switch ties an off drain to the
 * common bias node and is off whenever the bit is on, so an on bit has no
-* DC path from VMID.
+* DC path from VMID. The bias switch turns on as soon as the bit falls,
+* while the main switch is still ramping off.
 .subckt cap_bank_switch B D BIAS VDD VSS w=20 units=1 pad=15
 XIB  BB  B   VDD VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XIBN BB  B   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -19,8 +20,9 @@ XRG  BD  G   VSS sky130_fd_pr__res_high_po w=0.35 l=160
 XCG  G   VSS sky130_fd_pr__cap_mim_m3_1 w={pad} l={pad}
 * R_on 60/2^k Ohm at slow corner and 85 C: one 20 um finger for each unit
 XS   D   G   VSS VSS sky130_fd_pr__nfet_01v8 w={w*units} l=0.15 nf={units} ad={0.29*w*units} as={0.29*w*units} pd={2*(w+0.29)*units} ps={2*(w+0.29)*units}
-* long channel keeps the bias path weak at turn-off
-XBS  D   BB  BIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* well under the common 200 kOhm even with VMID on its source, so the off
+* drain's DC level is restored at the rate that resistor sets
+XBS  D   BB  BIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends cap_bank_switch
 
 * --------------------------------------------------------------------------
