@@ -67,6 +67,17 @@ module tester #(
     end
 
     // ----------------------------------------------------------------------
+    // Next symbol
+    // ----------------------------------------------------------------------
+
+    // The driver variant reverses at every symbol; the link sends PRBS7.
+    logic       next_data;
+    logic [6:0] next_prbs;
+
+    assign next_data = DRIVER ? ~data : prbs[6];
+    assign next_prbs = DRIVER ? prbs  : {prbs[5:0], prbs[6] ^ prbs[5]};
+
+    // ----------------------------------------------------------------------
     // Sequencer
     // ----------------------------------------------------------------------
 
@@ -129,12 +140,8 @@ module tester #(
                     phase       <= BPSK;
                     edges       <= 0;
                     symbol      <= 1;
-                    if (DRIVER) begin
-                        data <= ~data;
-                    end else begin
-                        data <= prbs[6];
-                        prbs <= {prbs[5:0], prbs[6] ^ prbs[5]};
-                    end
+                    data        <= next_data;
+                    prbs        <= next_prbs;
                 end
             end
 
@@ -146,12 +153,8 @@ module tester #(
                         phase    <= HOLD;
                     end else begin
                         symbol <= symbol + 1;
-                        if (DRIVER) begin
-                            data <= ~data;
-                        end else begin
-                            data <= prbs[6];
-                            prbs <= {prbs[5:0], prbs[6] ^ prbs[5]};
-                        end
+                        data   <= next_data;
+                        prbs   <= next_prbs;
                     end
                 end
             end

@@ -20,27 +20,34 @@ successive-approximation trim, tunes the tank to resonance in production.
 
 ## 1. Results
 
-Every figure below comes from a transient run of the transistor schematic
-in ngspice, with the board, package and pads of `spice/board.spice`. No
-layout is drawn yet, so no figure is extracted, and no model exists yet.
-The runs are `signoff sim signoff/dock_coil.toml BENCH --corner tt` and the
-make targets named in the last column. The corner figures are in the
-report of the last `signoff run` (`build/signoff/dock_coil/report.json`).
+Every figure below comes from transient runs of the transistor schematic in
+ngspice, with the board, package and pads of `spice/board.spice`. No layout
+is drawn yet, so no figure is extracted, and no model exists yet. The corner
+figures are the worst over tt, ss_hot, ss_cold and ff_cold from one whole
+`signoff run signoff/dock_coil.toml` (`make signoff`), which ended SIGNOFF
+OPEN with every transistor row met on the schematic and the rows of the
+parts not built yet on the pending list. The make targets of the last rows
+are the runs beyond CI.
 
-| Figure | Limit | Result | Condition | From | Run |
+| Figure | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|
-| Coil current at the fundamental | at least 13 mA pp at 1.62 V | 13.66 mA pp | tt, 1.62 V, L1 1.0 uH | schematic | `make link` |
-| Tank beyond either rail | at most 0.2 V at 1.98 V | 0.161 V | tt, 1.98 V | schematic | `make link` |
-| Third harmonic of coil current | at most -30 dBc | -56.9 dBc | tt, 1.62 V | schematic | `make link` |
-| Envelope back to 80 % after a reversal | at most 350 ns | 307 ns | tt, 1.62 and 1.98 V | schematic | `make link` |
-| Symbol errors after in-circuit trim | 0 | 0 of 12 | tt, 1.62, 1.8 and 1.98 V | schematic | `make link` |
-| Average power, random BPSK | at most 1600 uW | 637 uW | tt, 1.8 V, 27 C | schematic | `make link` |
-| Energy per bit (stretch) | at most 0.36 nJ | 0.255 nJ | tt, 1.8 V, 27 C | schematic | `make link` |
-| DRV duty cycle, untrimmed | 50 +/- 1.5 % | 50.06 % | tt; mismatch 50.04 to 50.10 % in 10 samples | schematic | `make driver` |
-| Shortest DRV pulse at reversals | at least 24 ns | 24.96 ns | tt | schematic | `make driver` |
-| Bias start-up to 5 % | at most 1000 ns | 25.9 ns | tt | schematic | `make bias` |
-| Residual tank phase after trim | at most 12 deg | 0.3, 1.5 deg | tt, L1 0.9 and 1.0 uH | schematic | `make trim` |
+| Coil current at the fundamental | at least 13 mA pp at 1.62 V | 13.52 mA pp | ss_hot, 1.62 V | schematic | `make signoff` (link) |
+| Tank beyond either rail | at most 0.2 V at 1.98 V | 0.196 V | ff_cold, 1.98 V | schematic | `make signoff` (link) |
+| Third harmonic of coil current | at most -30 dBc | -56.7 dBc | ss_hot, 1.98 V | schematic | `make signoff` (link) |
+| Envelope back to 80 % after a reversal | at most 350 ns | 308 ns | ff_cold, 1.98 V | schematic | `make signoff` (link) |
+| Symbol errors after in-circuit trim | 0 | 0 of 12 | every corner, 1.62 and 1.98 V, and tt at 1.8 V | schematic | `make signoff` (link) |
+| Average power, random BPSK | at most 1600 uW | 636 uW | tt, 1.8 V, 27 C | schematic | `make signoff` (link) |
+| Energy per bit (stretch) | at most 0.36 nJ | 0.254 nJ | tt, 1.8 V, 27 C | schematic | `make signoff` (link) |
+| DRV duty cycle, untrimmed | 50 +/- 1.5 % | 50.10 % | ss_hot | schematic | `make signoff` (driver) |
+| DRV duty cycle, 10 mismatch samples | 50 +/- 1.5 % | 50.11 % | tt | schematic | `make signoff` (driver) |
+| Shortest DRV pulse at reversals | at least 24 ns | 24.92 ns | ss_hot | schematic | `make signoff` (driver) |
+| Bias start-up to 5 % | at most 1000 ns | 337 ns | ss_cold | schematic | `make signoff` (bias) |
+| Residual tank phase after trim | at most 12 deg | 5.1 deg | ss_hot, L1 1.1 uH | schematic | `make signoff` (trim) |
 | Model against transistors on power | within 10 % | not built | | | |
+| Coil current, L1 0.9 uH | at least 13 mA pp at 1.62 V | 13.68 mA pp (code 20) | tt, 1.62 V | schematic | `make link-l1-low` |
+| Link with the divide-by-2 flop in its other phase | 0 symbol errors | 0 (code 10) | tt, 1.8 V | schematic | `make link-late` |
+
+The trim at tt lands at codes 20, 10 and 2 for L1 of 0.9, 1.0 and 1.1 uH.
 
 ## 2. Use
 
