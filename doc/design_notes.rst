@@ -86,6 +86,17 @@ bias switch is now 0.5 um long. Note that the drain of a bit that turns off
 starts at VSS and needs a few microseconds to settle at VMID, so during a
 search the off drains still go below -0.2 V for a while.
 
+3.4 Trim code at 1.1 uH below the budget
+----------------------------------------
+
+At 1.1 uH the trim at tt ends at code 2 (ss_hot also 2), one code under the
+3 to 5 that the plan's capacitance budget gives, with 0.24 deg of residual
+phase at tt and 5.1 deg at ss_hot. The fixed capacitance at the tank is
+therefore about 0.8 pF above the budget, from the TANK wire estimate, the
+comparator input and the bank's off capacitance. Two codes of margin remain
+before TRIM_RANGE would flag the part. The case stays a listed miss until
+the fixed capacitance is trimmed back.
+
 4. Trim logic co-simulation
 ===========================
 

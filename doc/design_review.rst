@@ -31,9 +31,10 @@ The table gives the failing case, its severity, the fix and the covering run.
      - Only the falling crossing is sampled, once a carrier period, on the
        quadrature carrier. Both selector flops reset on RST_N. An odd
        majority of 5 votes
-     - trim bench at three L1 (built); link bench in-circuit trim (built);
-       make target with both divide-by-2 start states (not built yet); FSM
-       bench case with an alternating PD (not built yet)
+     - trim bench at three L1 and link bench in-circuit trim, at every
+       corner; make target link-late with the divide-by-2 flop in its other
+       phase (0 symbol errors at tt); FSM bench case with an alternating PD
+       (not built yet)
    * - A sign-only search stops 0 to 1 LSB to one side, and the drive path's
        resistive angle and the DRV duty were left out of the phase budget.
      - blocks residual phase
@@ -47,8 +48,9 @@ The table gives the failing case, its severity, the fix and the covering run.
      - 43 pF board tank capacitor, so the off-chip total with the drive
        path's Norton capacitance is about 50 pF. TRIM_RANGE flags codes 0 and
        31
-     - trim bench at 1.1 uH (built); make target that a trim at 0.9 uH ends
-       above code 15 (not built yet)
+     - trim bench at 1.1 uH (code 2 at tt, one under the budget's 3 to 5,
+       listed as a miss); make target trim-l1-low, and the trim bench at
+       0.9 uH in CI, which ends at code 20 at tt
    * - The drive path and the bank bias resistors load the tank to about
        930 Ohm, so the amplitude ratio fell to 0.81 and the coil current to
        12.7 mA at ss_hot.
@@ -61,7 +63,8 @@ The table gives the failing case, its severity, the fix and the covering run.
      - risks the pad diodes at the coil range ends
      - Rows are at 1.0 uH. The coil keeps Q 8 at every L1. See also case 2
        of section 3
-     - make targets at 0.9 uH, 1.62 V and 1.1 uH, 1.98 V (not built yet)
+     - make targets link-l1-low and link-l1-high, run at tt (see the second
+       case of section 3)
    * - VMID charging through 100 kOhm into 100 nF was still far from
        mid-supply at the tester's trim, so PD was constant.
      - risks trim in use
@@ -104,9 +107,12 @@ The table gives each case, what was done with it, and the covering run.
        coil range.
      - risks the pad diodes at 1.1 uH
      - C_D is 6.2 pF, 7 % under the plan's 6.7 pF, because the drive edge
-       also steps the tank through the traps' high-frequency path. Whether
-       both rows hold at the L1 ends is open until those runs exist
-     - make targets at the L1 ends (not built yet, listed as pending)
+       also steps the tank through the traps' high-frequency path. Still
+       open: at 1.1 uH and 1.98 V the tank goes 0.281 V beyond the rail,
+       and a smaller C_D would take the coil current at ss_hot (13.52 mA)
+       under 13 mA
+     - make targets link-l1-low (13.68 mA at 0.9 uH, met) and link-l1-high
+       (0.281 V at 1.1 uH, missed and listed as pending)
    * - Transmitting before VMID settles drives the tank far below VSS.
      - risks the pad diodes after power-up
      - TX_EN must stay low until 5 ms after VDD is stable, in every mode. The

@@ -45,9 +45,14 @@ are the runs beyond CI.
 | Residual tank phase after trim | at most 12 deg | 5.1 deg | ss_hot, L1 1.1 uH | schematic | `make signoff` (trim) |
 | Model against transistors on power | within 10 % | not built | | | |
 | Coil current, L1 0.9 uH | at least 13 mA pp at 1.62 V | 13.68 mA pp (code 20) | tt, 1.62 V | schematic | `make link-l1-low` |
+| Tank beyond either rail, L1 1.1 uH | at most 0.2 V at 1.98 V | 0.281 V, missed | tt, 1.98 V | schematic | `make link-l1-high` |
 | Link with the divide-by-2 flop in its other phase | 0 symbol errors | 0 (code 10) | tt, 1.8 V | schematic | `make link-late` |
 
 The trim at tt lands at codes 20, 10 and 2 for L1 of 0.9, 1.0 and 1.1 uH.
+The 1.1 uH coil at 1.98 V swings the tank beyond the 0.2 V limit, which
+the specification's rows do not run (they are at 1.0 uH), and that case is
+listed as pending. Note that TX_EN must stay low until 5 ms after VDD is
+stable, so that VMID has settled before the tank swings.
 
 ## 2. Use
 
