@@ -120,3 +120,22 @@ The link bench at tt on the schematic took 12.1 minutes of CPU for its
 was planned, because the FSM and the tester run as two co-simulations and
 the time step is held to 0.1 ns. The link pattern was kept, since a whole
 CI run still fits within its time on 8 cores.
+
+6. Benches and measurement
+==========================
+
+6.1 A greater-than sign in the control script
+---------------------------------------------
+
+The first link run lost its code read-out, and left files named after
+vectors in its run folder, because ngspice took each bare greater-than sign
+in a `let` expression as output redirection. The comparisons are now
+written with `gt`.
+
+6.2 Window a few picoseconds short
+----------------------------------
+
+Two of the first three link runs judged 11 symbols instead of 12, because
+the BPSK window, taken between interpolated marker crossings, came out a
+few picoseconds shorter than 12 symbols. Whole symbols and periods are now
+counted with a slack of 0.1 % of one.
