@@ -16,9 +16,9 @@ The operating point failed gmin and source stepping, fell back to a
 transient start, and gave VMID near 9 mV instead of 0.9 V. The cause is the
 plain sky130_fd_pr__diode_pd2nw_05v5, whose 0.6 nOhm internal series
 resistance makes the matrix ill-conditioned. Even a divider with that one
-diode failed. The pads now use the kit's ESD variants (pw2nd_05v5_esd and
-pd2nw_05v5_esd), which replace that resistance by 1.1 Ohm, and the operating
-point converges.
+diode failed. The kit's ESD variants (pw2nd_05v5_esd and pd2nw_05v5_esd),
+which replace that resistance by 1.1 Ohm, let the operating point converge,
+and the pads used them until the failure of note 1.2.
 
 1.2 Kit diodes at the tank pad stopped the transient
 ----------------------------------------------------
