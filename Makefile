@@ -8,40 +8,54 @@ PYTHON  ?= python3
 
 .PHONY: all test link driver bias trim signoff clean
 
-all: rtl
+all: rtl layout
 
 include mk/rtl.mk
+include mk/layout.mk
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-link driver bias trim: rtl
+link driver bias trim: rtl layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
-clean: rtl-clean
+clean: rtl-clean layout-clean
 	rm -rf build
 
 # ----------------------------------------------------------------------------
 # Runs beyond CI, recorded in the datasheet
 # ----------------------------------------------------------------------------
-# The coil range ends at the supply end that is hardest for each, and the
-# divide-by-2 flop in its other start phase.
+# The coil range ends at the supply end that is hardest for each, at every
+# corner, and the divide-by-2 flop in its other start phase.
 
-.PHONY: sweeps link-l1-low link-l1-high link-late trim-l1-low
+.PHONY: sweeps link-l1-low link-l1-high link-late trim-l1-low crossings
 
 sweeps: link-l1-low link-l1-high link-late trim-l1-low
 
 link-l1-low: rtl
-	signoff sim $(CONFIG) link --corner tt --at l1=0.9u --at vdd=1.62 --out build/sweeps/link_l1_low
+	signoff sim $(CONFIG) link --corner tt,ss_hot,ss_cold,ff_cold --at l1=0.9u --at vdd=1.62 --out build/sweeps/link_l1_low
 
 link-l1-high: rtl
-	signoff sim $(CONFIG) link --corner tt --at l1=1.1u --at vdd=1.98 --out build/sweeps/link_l1_high
+	signoff sim $(CONFIG) link --corner tt,ss_hot,ss_cold,ff_cold --at l1=1.1u --at vdd=1.98 --out build/sweeps/link_l1_high
 
 link-late: rtl
 	signoff sim $(CONFIG) link_late --corner tt --out build/sweeps/link_late
 
 trim-l1-low: rtl
 	signoff sim $(CONFIG) trim --corner tt --at l1=0.9u --out build/sweeps/trim_l1_low
+
+# ----------------------------------------------------------------------------
+# Corner crossings, recorded in the README
+# ----------------------------------------------------------------------------
+# Each block's shortest bench at the process crossings, with the passives
+# against the transistors and with CLK40 at its duty ends.
+
+CROSSINGS := sweeps/crossings.toml
+
+crossings: rtl layout
+	for bench in driver bias trim link; do \
+	    signoff sim $(CROSSINGS) $$bench --out build/crossings/$$bench || exit 1; \
+	done

@@ -9,31 +9,20 @@
 .include tester.spice
 .include setup.spice
 
-.csparam vdd       = {vdd}
+* named apart from the chip node vdd, whose saved vector would shadow it
+.csparam supply    = {vdd}
 .csparam f_carrier = {f_carrier}
 
-.tran 0.1n 10.9u 0 0.1n
+.tran 0.4n 10.9u 0 0.4n
 
 .control
 set num_threads=1
-save v(tank) v(drv) i(vcoil) i(vsup) v(data) v(carrier_win) v(bpsk_win)
+* XSPICE drops trtol to 1 unless told; 7 is the analog default
+set xtrtol=7
+save v(tank) v(drv) v(vdd) v(vss) i(vcoil) i(vsup) v(data) v(carrier_win) v(bpsk_win)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(range)
 + i(vdndrv) i(vdpdrv) i(vdntank) i(vdptank)
 run
-
-* pad diode peak currents
-meas tran dn_drv  max i(vdndrv)
-meas tran dp_drv  max i(vdpdrv)
-meas tran dn_tank max i(vdntank)
-meas tran dp_tank max i(vdptank)
-let diode_vss_drv_ua  = 1e6 * dn_drv
-let diode_vdd_drv_ua  = 1e6 * dp_drv
-let diode_vss_tank_ua = 1e6 * dn_tank
-let diode_vdd_tank_ua = 1e6 * dp_tank
-echo "diode_vss_drv_ua = $&diode_vss_drv_ua"
-echo "diode_vdd_drv_ua = $&diode_vdd_drv_ua"
-echo "diode_vss_tank_ua = $&diode_vss_tank_ua"
-echo "diode_vdd_tank_ua = $&diode_vdd_tank_ua"
 
 * trimmed code, with gt because a bare greater-than sign redirects output
 meas tran b0 find v(code0) at=10.85u
@@ -42,7 +31,7 @@ meas tran b2 find v(code2) at=10.85u
 meas tran b3 find v(code3) at=10.85u
 meas tran b4 find v(code4) at=10.85u
 meas tran rg find v(range) at=10.85u
-let half_vdd   = vdd / 2
+let half_vdd   = supply / 2
 let code       = (b0 gt half_vdd) + 2*(b1 gt half_vdd) + 4*(b2 gt half_vdd) + 8*(b3 gt half_vdd) + 16*(b4 gt half_vdd)
 let trim_range = rg gt half_vdd
 echo "code = $&code"
@@ -56,10 +45,17 @@ let isup        = -i(vsup)
 let data        = v(data)
 let carrier_win = v(carrier_win)
 let bpsk_win    = v(bpsk_win)
+let vdd_chip       = v(vdd)
+let vss_chip       = v(vss)
+let clamp_vss_tank = i(vdntank)
+let clamp_vdd_tank = i(vdptank)
+let clamp_vss_drv  = i(vdndrv)
+let clamp_vdd_drv  = i(vdpdrv)
 set wr_singlescale
 set wr_vecnames
-wrdata link.dat tank drv icoil isup data carrier_win bpsk_win
-echo "vdd $&vdd" > link.par
+wrdata link.dat tank drv icoil isup data carrier_win bpsk_win vdd_chip vss_chip
++ clamp_vss_tank clamp_vdd_tank clamp_vss_drv clamp_vdd_drv
+echo "vdd $&supply" > link.par
 echo "f_carrier $&f_carrier" >> link.par
 echo "symbol_s 400e-9" >> link.par
 .endc

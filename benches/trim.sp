@@ -27,10 +27,12 @@ XTEST   clk40 done code0 code1 code2 code3 code4 rst_n tx_en trim_en
 .csparam r5        = {r5}
 .csparam cd        = {cd}
 
-.tran 0.1n 5.9u 0 0.1n
+.tran 0.4n 5.9u 0 0.4n
 
 .control
 set num_threads=1
+* XSPICE drops trtol to 1 unless told; 7 is the analog default
+set xtrtol=7
 save v(tank) v(drv) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 run
 let tank  = v(tank)

@@ -97,6 +97,70 @@ comparator input and the bank's off capacitance. Two codes of margin remain
 before TRIM_RANGE would flag the part. The case stays a listed miss until
 the fixed capacitance is trimmed back.
 
+3.5 Tank swing at the ends of the coil range
+-------------------------------------------
+
+With C_D the drive is a Norton current of about omega C_N V1 into the tank,
+and the coil keeps its Q of 8 at every L1. The coil current is then about Q
+times that current and hardly depends on L1 (13.57 mA at 0.9 uH and
+13.52 mA at 1.0 uH, ss_hot, 1.62 V), while the tank amplitude is the coil
+current times omega L1 and grows in proportion to L1. V1 follows VDD, so
+from ss_hot at 1.62 V to ff_cold at 1.98 V the coil current rises by a
+factor of 1.246. At 1.1 uH, ff_cold and 1.98 V the fundamental alone peaks
+0.18 V above the chip's VDD, and the DRV edge adds about 0.09 V more, made
+of pad ringing near 5 GHz and the chip rails jumping by up to 0.13 V as the
+edge current flows in the bond wires. The 0.2 V limit there needs about
+5.5 % less drive, while the 13 mA limit at 0.9 uH, ss_hot and 1.62 V
+allows 4.2 % less, so with a drive in proportion to VDD no C_D meets both.
+
+Three attempts were run, each as the two link runs at the worst corner of
+each end. The first row is the design before them, on the schematic; the
+attempts were run with the output stage extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - C_D
+     - Last pre-driver stage
+     - 1.1 uH, ff_cold, 1.98 V, beyond rail
+     - Chip rail bounce there
+     - 0.9 uH, ss_hot, 1.62 V, coil current
+   * - Before
+     - 6.2 pF
+     - 12 um / 5 um
+     - 0.264 V
+     - 0.129 V
+     - 13.57 mA
+   * - Attempt 1, less drive
+     - 6.0 pF
+     - 12 um / 5 um
+     - 0.221 V
+     - 0.121 V
+     - 13.04 mA
+   * - Attempt 2, slower DRV edge
+     - 6.2 pF
+     - 3 um / 1.25 um
+     - 0.228 V
+     - 0.046 V
+     - 13.56 mA
+   * - Attempt 3, both
+     - 6.0 pF
+     - 3 um / 1.25 um
+     - 0.185 V
+     - 0.048 V
+     - 13.09 mA
+
+The slower edge of attempt 2 is kept. It cuts the rail bounce to a third
+and lowers the power, and the duty cycle at ss_hot moved only from 50.10 to
+50.20 %. Attempt 3 meets both ends at the board's nominal values, but it
+leaves the binding coil current row at 1.0 uH, ss_hot and 1.62 V with
+13.11 mA, 0.8 % above its limit, while C_D alone has a tolerance of 2 %.
+Its window in C_D is about 5.96 to 6.07 pF, so it was not taken. The
+1.1 uH end at 1.98 V stays a listed miss with 0.228 V for the kept design
+and 0.185 V as the best figure. Closing it needs a drive level that does
+not follow VDD or a further harmonic trap, each an architecture change.
+
 4. Trim logic co-simulation
 ===========================
 
@@ -114,12 +178,58 @@ set irreversible=2, because two instances at the default crash ngspice.
 5.1 Link bench rate
 -------------------
 
-The link bench at tt on the schematic took 12.1 minutes of CPU for its
-10.9 us (36.3 minutes for the three supply points together), which is
-66 s of CPU per simulated microsecond. That is above the 20 to 40 s that
-was planned, because the FSM and the tester run as two co-simulations and
-the time step is held to 0.1 ns. The link pattern was kept, since a whole
-CI run still fits within its time on 8 cores.
+The first link bench at tt on the schematic took 12.1 minutes of CPU for
+its 10.9 us on one machine and 22 to 30 minutes on a slower one, where most
+link runs of a clean CI run hit their 30-minute time-out.
+
+5.2 Time points under co-simulation
+-----------------------------------
+
+A profile of the link bench over its first 1.5 us at tt gave 811 time points
+a carrier period at about 3 ms of CPU each. ngspice cuts the truncation
+error tolerance (trtol) to 1 whenever XSPICE devices are present, and with
+the 0.1 ns step cap most of the period was then stepped at the cap, while
+the DRV and CLK40 edges took the rest. Each co-simulation bench now sets
+xtrtol to 7, the analog default, and a step cap of 0.4 ns. KLU was 17 %
+slower here, and bypass added time points.
+
+Each cut was checked figure by figure against the run before it, side by
+side in one batch on one machine. The schematic figures moved by at most:
+coil current 0.03 %, third harmonic 0.1 dB, envelope 0.02 ns, power 0.03 %,
+tank excursion (taken the old way) 2.5 mV at the DRV-edge spikes, duty
+0.03 points, shortest pulse 0.015 ns and residual phase 0.12 deg, with the
+same trim codes and no symbol error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU before
+     - CPU after
+     - Ratio
+   * - link, tt, 1.8 V
+     - 585 s
+     - 239 s
+     - 0.41
+   * - link, ss_hot, 1.62 V
+     - 557 s
+     - 230 s
+     - 0.41
+   * - link, ff_cold, 1.98 V
+     - 642 s
+     - 324 s
+     - 0.50
+   * - trim, tt, 1.1 uH
+     - 327 s
+     - 142 s
+     - 0.43
+   * - driver, tt
+     - 126 s
+     - 53 s
+     - 0.42
+
+The three link runs together took 0.44 of their CPU before. The comparator
+tail, once ten separate units, is one device of ten fingers.
 
 6. Benches and measurement
 ==========================
@@ -139,3 +249,66 @@ Two of the first three link runs judged 11 symbols instead of 12, because
 the BPSK window, taken between interpolated marker crossings, came out a
 few picoseconds shorter than 12 symbols. Whole symbols and periods are now
 counted with a slack of 0.1 % of one.
+
+6.3 The chip's VDD vector hid the supply value
+----------------------------------------------
+
+Once the link bench saved v(vdd) for the overswing, its read-out code and
+the supply value in link.par came out wrong, because ngspice names that
+vector vdd and it then shadows the constant of the same name. The bench's
+supply constant is now called supply.
+
+6.4 Clamp currents at start-up
+------------------------------
+
+Averaged over tank cycles between rising crossings, the tank clamps still
+showed 30 uA in the first carrier cycle and 5 uA at reversals, while the
+tank stayed inside the rails. A junction's charge depends on its own
+voltage, which includes the chip rail that jumps at each DRV edge, and the
+first crossings at start-up made cycles a few nanoseconds long. Each clamp
+is now averaged over the cycles of its own junction voltage, with every
+cycle at least half a carrier period long, and the worst cycle reads a few
+nanoamperes.
+
+7. Layout
+=========
+
+7.1 Offset from the comparator's output buffer
+----------------------------------------------
+
+The first comparator drawn failed its 10 mV offset row on 2 of 10 mismatch
+samples at ss_cold. Its first buffer stage was an inverter on STAGE, and with
+balanced inputs STAGE sits at DIODE, one PMOS gate-source drop below VDD
+(0.67 V at tt, 0.39 V at ss_cold), well under the inverter's trip point. The
+gain of the first stage then needed 3.8 to 8.7 mV of input to close the gap.
+The first stage is now a 2/5 copy of the mirror output device loaded by two
+mirrored tail units, so it trips where STAGE equals DIODE at every corner.
+The systematic offset fell to 0.06 to 0.31 mV, and the delay on a 110 mV/ns
+tank slope rose from about 0.8 to about 1.3 ns.
+
+7.2 Generator cells in a script
+-------------------------------
+
+Without a display, magic::gencell stops with "Box tool must be present". The
+scripts make each device with magic::gencell_makecell and place it with
+getcell. Making a device cell while the top cell is being drawn moves the
+box into the new cell, so every device cell is made first.
+
+7.3 Rules met on the first bank
+-------------------------------
+
+The first bank shorted every B input to VDD, because the metal 1 run from
+each small gate contact started at the NMOS contact's height and crossed the
+PMOS source and drain. Unused gate contacts were isolated metal 1 under its
+minimum area, so the small devices are drawn with one contact row, which
+moves each device's centre by 0.155 um (NMOS) or 0.18 um (PMOS). KLayout's
+deck asks 0.065 um of metal 3 beyond a via 2 where Magic asks 0.025 um, so
+every line end runs 0.2 um past its via. Via 2 may not sit under a MIM, so
+each unit carries a metal 3 strip along its bottom edge for its via.
+
+7.4 Dummies that LVS kept
+-------------------------
+
+The pair's dummies first had their gates on VSS and their source and drain
+on TAIL, so LVS counted an extra lvt device. Each dummy now has every
+terminal on its own outer TAIL strip and is dropped as shorted.

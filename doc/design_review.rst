@@ -118,3 +118,64 @@ The table gives each case, what was done with it, and the covering run.
      - TX_EN must stay low until 5 ms after VDD is stable, in every mode. The
        datasheet states it as an operating condition
      - not simulated, listed as pending
+
+4. Review of the schematic
+==========================
+
+The whole circuit on transistors was reviewed by reading every netlist and
+bench, running the sign-off on a clean clone and looking at the link
+waveforms at tt, ss_hot and ff_cold. The table gives each case and the run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - The link runs took 1300 to 1780 s of CPU on a slower 8-core machine
+       and most of the first link runs of a clean CI run hit their time-out.
+       Under co-simulation ngspice cuts the truncation-error tolerance to 1,
+       and the 0.1 ns step cap then set most of the time points.
+     - blocks every landing
+     - Every co-simulation bench sets xtrtol to 7, the analog default, and a
+       0.4 ns step cap. No row, corner, supply point, sample or symbol was
+       dropped
+     - CPU of each bench in the design notes (section 5), CI time in the
+       README
+   * - The tank overswing was taken against the bench supply and board
+       ground, but the pad clamps sit on the chip's VDD and VSS, which jump
+       by about 0.12 V at each DRV edge.
+     - wrong figure for a binding row
+     - tank_beyond_rail_v is taken against the chip's rails at every instant
+       of the link run, and the chip's supply bounce is printed beside it
+     - tank_overswing rows and the link bench figures vdd_bounce_v and
+       vss_bounce_v
+   * - The printed clamp currents were mostly junction displacement current,
+       so they showed nothing about conduction.
+     - wrong evidence for the pad-diode condition
+     - Each clamp's current is averaged over the cycles of its own junction
+       voltage, where the displacement charge cancels, and the worst cycle is
+       printed
+     - own row tank_clamps_off (at most 1 uA) at every corner and both supply
+       ends, and the figure clamp_drv_ua
+   * - The tank swing grows with L1 at a fixed coil current, so the 0.2 V
+       limit is missed at 1.1 uH and 1.98 V.
+     - risks the pad diodes at 1.1 uH
+     - Analysis and three recorded attempts in the design notes (section
+       3.5). The slower DRV edge of the second attempt is kept
+     - link runs at the coil range ends at every corner (make targets
+       link-l1-low and link-l1-high); listed as pending with its best figure
+   * - Extraction adds capacitance at TANK, and the trim code at 1.1 uH sat
+       two codes from TRIM_RANGE.
+     - risks trim range in production
+     - Fixed tank capacitance re-centred after extraction (see the README's
+       trim codes)
+     - trim bench at three L1 and every corner, extracted
+   * - The quadrature carrier comes from CLK40's falling edge, so 1 % of CLK40
+       duty error moves the sampling instant by 0.25 ns.
+     - risks residual phase
+     - Trim run with CLK40 at 49 % and 51 % duty
+     - make target crossings (README, corner crossings)

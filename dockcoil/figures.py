@@ -6,7 +6,8 @@ import math
 
 import numpy as np
 
-from .waveform import EDGE_SLACK, InputError, Spectrum, crossings, marker_window, whole_periods
+from .waveform import (EDGE_SLACK, InputError, Spectrum, crossings, cycle_means, marker_window,
+                       whole_periods)
 
 STEADY_PERIODS    = 10
 SYMBOL_PERIODS    = 4
@@ -16,7 +17,9 @@ DUTY_SKIP_PERIODS = 2
 TRIM_DELAY        = 300e-9
 TRIM_PERIODS      = 10
 
-LINK_COLUMNS   = ("tank", "drv", "icoil", "isup", "data", "carrier_win", "bpsk_win")
+LINK_COLUMNS   = ("tank", "drv", "icoil", "isup", "data", "carrier_win", "bpsk_win",
+                  "vdd_chip", "vss_chip", "clamp_vss_tank", "clamp_vdd_tank",
+                  "clamp_vss_drv", "clamp_vdd_drv")
 LINK_PARAMS    = ("vdd", "f_carrier", "symbol_s")
 DRIVER_COLUMNS = ("drv", "data", "carrier_win", "bpsk_win")
 DRIVER_PARAMS  = ("vdd", "f_carrier")
@@ -92,9 +95,22 @@ def link_figures(record, params):
     figures["coil_pp_ma"] = 2 * abs(c1) * 1e3
     figures["h3_dbc"] = 20 * math.log10(max(abs(c3), 1e-300) / abs(c1))
 
-    # Overswing
+    # Overswing against the chip's own rails, which the pad clamps see
     tank = record["tank"]
-    figures["tank_beyond_rail_v"] = float(max(np.max(tank - vdd), np.max(-tank)))
+    above = tank - record["vdd_chip"]
+    below = record["vss_chip"] - tank
+    figures["tank_beyond_rail_v"] = float(max(np.max(above), np.max(below)))
+    figures["vdd_bounce_v"] = float(np.max(np.abs(record["vdd_chip"] - vdd)))
+    figures["vss_bounce_v"] = float(np.max(np.abs(record["vss_chip"])))
+
+    # Clamp conduction, worst cycle of each pad, each clamp over the cycles
+    # of its own junction voltage
+    for pad in ("tank", "drv"):
+        junctions = {"vss": record[pad] - record["vss_chip"],
+                     "vdd": record["vdd_chip"] - record[pad]}
+        means = [cycle_means(record.time, record[f"clamp_{rail}_{pad}"], junction, level, period / 2)
+                 for rail, junction in junctions.items()]
+        figures[f"clamp_{pad}_ua"] = float(max(np.max(mean) for mean in means)) * 1e6
 
     # Envelope recovery
     times, values = envelope(coil, record)

@@ -225,3 +225,35 @@ class Spectrum:
 
 def whole_periods(start, stop, period):
     return int(math.floor((stop - start) / period + EDGE_SLACK))
+
+
+# ==========================================================================
+# Window averages
+# ==========================================================================
+
+def integral_at(time, values, t):
+    """Integral of the piecewise-linear record from its start to each t."""
+    t = np.asarray(t, dtype=float)
+    if np.any(t < time[0]) or np.any(t > time[-1]):
+        raise InputError("average window reaches outside the record")
+    running = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    index = np.clip(np.searchsorted(time, t, side="right") - 1, 0, time.size - 2)
+    xt = np.interp(t, time, values)
+    return running[index] + (t - time[index]) * (values[index] + xt) / 2
+
+
+def cycle_means(time, values, reference, level, shortest):
+    """Mean of values over each cycle of reference, from one rising crossing
+    to the next at least shortest later. A charge that depends on the
+    reference alone cancels, so a junction's displacement current averages
+    out over the cycles of its own voltage and its conduction stays."""
+    times, sense = crossings(time, reference, level)
+    starts = []
+    for when in times[sense > 0]:
+        if not starts or when - starts[-1] >= shortest:
+            starts.append(when)
+    if len(starts) < 2:
+        raise InputError("reference has no whole cycle")
+    starts = np.array(starts)
+    totals = integral_at(time, values, starts)
+    return np.diff(totals) / np.diff(starts)

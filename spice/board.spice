@@ -12,7 +12,7 @@
 .param l1        = 1.0u
 .param q_coil    = 8
 .param rs_coil   = {2*3.14159265*f_carrier*l1/q_coil}
-.param c_tank    = 43p
+.param c_tank    = 39p
 .param l3        = 470n
 .param c3        = 15.0p
 .param r3        = {2*3.14159265*60e6*l3/30}

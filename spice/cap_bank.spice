@@ -16,7 +16,11 @@ XIB  BB  B   VDD VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=
 XIBN BB  B   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XID  BD  BB  VDD VDD sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XIDN BD  BB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRG  BD  G   VSS sky130_fd_pr__res_high_po w=0.35 l=160
+* 150 kOhm as four series segments, shortened for the three extra heads
+XRG1 BD  R1  VSS sky130_fd_pr__res_high_po w=0.35 l=39.26
+XRG2 R1  R2  VSS sky130_fd_pr__res_high_po w=0.35 l=39.26
+XRG3 R2  R3  VSS sky130_fd_pr__res_high_po w=0.35 l=39.26
+XRG4 R3  G   VSS sky130_fd_pr__res_high_po w=0.35 l=39.26
 XCG  G   VSS sky130_fd_pr__cap_mim_m3_1 w={pad} l={pad}
 * R_on 60/2^k Ohm at slow corner and 85 C: one 20 um finger for each unit
 XS   D   G   VSS VSS sky130_fd_pr__nfet_01v8 w={w*units} l=0.15 nf={units} ad={0.29*w*units} as={0.29*w*units} pd={2*(w+0.29)*units} ps={2*(w+0.29)*units}
@@ -43,7 +47,13 @@ XS3 B3   D3 BIAS VDD VSS cap_bank_switch w=20 units=8  pad=11.4
 XS4 B4   D4 BIAS VDD VSS cap_bank_switch w=20 units=16 pad=3.2
 
 * bias
-XRB BIAS VMID VSS sky130_fd_pr__res_high_po w=0.35 l=214
+* 200 kOhm as six series segments, shortened for the five extra heads
+XRB1 BIAS RB1  VSS sky130_fd_pr__res_high_po w=0.35 l=34.85
+XRB2 RB1  RB2  VSS sky130_fd_pr__res_high_po w=0.35 l=34.85
+XRB3 RB2  RB3  VSS sky130_fd_pr__res_high_po w=0.35 l=34.85
+XRB4 RB3  RB4  VSS sky130_fd_pr__res_high_po w=0.35 l=34.85
+XRB5 RB4  RB5  VSS sky130_fd_pr__res_high_po w=0.35 l=34.85
+XRB6 RB5  VMID VSS sky130_fd_pr__res_high_po w=0.35 l=34.85
 
 * unit capacitors
 XCH    TANK DH sky130_fd_pr__cap_mim_m3_1 w=20 l=10

@@ -15,16 +15,7 @@ XENP   ENB   EN     VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0
 * Keep Vdsat low, because only about 0.3 V is left across the tail at
 * ss_cold while the tank is at its negative peak.
 XBD    IBIAS IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ 10 uA unit, low Vdsat for headroom
-XT0    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT1    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT2    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT3    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT4    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT5    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT6    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT7    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT8    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
-XT9    TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32    as=2.32    pd=16.58  ps=16.58  $ ten units, 100 uA
+XT     TAIL  IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=80    l=1     ad=13.92   as=13.92   pd=99.48  ps=99.48  nf=10  $ ten fingers of the unit, 100 uA
 
 * Holds the tail gate at VSS when off.
 XBOFF  IBIAS ENB    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ min, off switch
@@ -38,14 +29,18 @@ XPP    STAGE INP    TAIL  VSS  sky130_fd_pr__nfet_01v8_lvt  w=30    l=0.35  ad=8
 XLD    DIODE DIODE  VDD   VDD  sky130_fd_pr__pfet_01v8      w=12    l=0.35  ad=3.48    as=3.48    pd=24.58  ps=24.58  $ wide for headroom at ss_hot
 XLO    STAGE DIODE  VDD   VDD  sky130_fd_pr__pfet_01v8      w=12    l=0.35  ad=3.48    as=3.48    pd=24.58  ps=24.58  $ matches XLD
 
-* Parks STAGE high when off, so OUT is low.
+* Park STAGE high and MID low when off, so OUT is low.
 XSOFF  STAGE EN     VDD   VDD  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ min, off switch
+XMOFF  MID   ENB    VSS   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ min, off switch
 
 * --------------------------------------------------------------------------
 * Output buffer
 * --------------------------------------------------------------------------
-XB1N   MID   STAGE  VSS   VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ trip below VDD/2 for equal edges
-XB1P   MID   STAGE  VDD   VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ trip below VDD/2 for equal edges
+* The first stage is a copy of XLO into two tail units, so it trips where
+* STAGE equals DIODE at every corner. An inverter here tripped 0.3 V above
+* DIODE at ss_cold, which left 9 mV of offset.
+XB1P   MID   STAGE  VDD   VDD  sky130_fd_pr__pfet_01v8      w=4.8   l=0.35  ad=0.696   as=1.392   pd=5.38   ps=10.76  nf=2   $ 2/5 of XLO, 20 uA at balance
+XB1N   MID   IBIAS  VSS   VSS  sky130_fd_pr__nfet_01v8      w=16    l=1     ad=2.32    as=4.64    pd=16.58  ps=33.16  nf=2   $ two tail units, 20 uA
 XB2N   MID2  MID    VSS   VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ taper 2
 XB2P   MID2  MID    VDD   VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ taper 2
 XB3N   OUT   MID2   VSS   VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drives the sampler input

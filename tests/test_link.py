@@ -27,6 +27,9 @@ CARRIER   = (0.1e-6, 1.1e-6)
 DATA_LAG  = 5e-9
 I_BPSK    = 400e-6
 I_OTHER   = 1e-3
+VDD_BUMP  = 0.04
+VSS_BUMP  = -0.03
+C_CLAMP   = 5e-15
 
 
 # ==========================================================================
@@ -92,7 +95,7 @@ def expected_recovery(piece):
 
 
 def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0.05),
-               tail=60e-9, bpsk_marker=True, coil_lead=0.0):
+               tail=60e-9, bpsk_marker=True, coil_lead=0.0, clamp_pulses=None):
     coil_bits = bits if coil_bits is None else coil_bits
     start = CARRIER[1]
     bpsk_stop = start + len(bits) * SYMBOL + 10e-9
@@ -110,8 +113,10 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
     bpsk_edges = [start, bpsk_stop] if bpsk_marker else []
     bpsk_knots = ramp_knots(bpsk_edges, 0.0, VDD, 0.0, stop)
     top_time, bottom_time = 0.3e-6, 0.7e-6
+    clamp_pulses = clamp_pulses or {}
+    pulse_knots = [when + offset for when, _ in clamp_pulses.values() for offset in (-1e-9, 0, 1e-9)]
     time = np.unique(np.concatenate((time, data_knots[0], carrier_knots[0], bpsk_knots[0],
-                                     [top_time, bottom_time, stop])))
+                                     [top_time, bottom_time, stop], pulse_knots)))
 
     # Coil current, smaller early in the carrier window
     pieces = amplitude_pieces(coil_bits, taus, start, coil_lead)
@@ -126,6 +131,22 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
         base = 0.9 + 0.5 * math.sin(OMEGA * when)
         tank += np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, peak - base, 0.0])
 
+    # Chip rails bounce with the spikes
+    def bump(when, height):
+        return np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, height, 0.0])
+
+    vdd_chip = VDD + bump(top_time, VDD_BUMP)
+    vss_chip = bump(bottom_time, VSS_BUMP)
+
+    # Clamp currents, displacement of a small junction plus conduction pulses
+    # of 1 ns half width and the given charge
+    displacement = C_CLAMP * 0.5 * OMEGA * np.cos(OMEGA * time)
+    clamps = {"clamp_vss_tank": -displacement, "clamp_vdd_tank": displacement,
+              "clamp_vss_drv": -1.8 * displacement, "clamp_vdd_drv": 1.8 * displacement}
+    for name, (when, charge) in clamp_pulses.items():
+        clamps[name] = clamps[name] + np.interp(time, [when - 1e-9, when, when + 1e-9],
+                                                [0.0, charge / 1e-9, 0.0])
+
     # Supply current, its own level in the BPSK window
     inside = (time >= start) & (time <= bpsk_stop)
     isup = np.where(inside, I_BPSK, I_OTHER) + 0.5e-3 * np.sin(OMEGA * time) + 0.2e-3 * np.sin(2 * OMEGA * time + 1)
@@ -138,6 +159,9 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
         "data": np.interp(time, *data_knots),
         "carrier_win": np.interp(time, *carrier_knots),
         "bpsk_win": np.interp(time, *bpsk_knots),
+        "vdd_chip": vdd_chip,
+        "vss_chip": vss_chip,
+        **clamps,
     }
     write(folder / "link.dat", time, columns)
     (folder / "link.par").write_text(f"vdd {VDD}\nf_carrier {FREQUENCY:g}\nsymbol_s {SYMBOL:g}\n")
@@ -168,9 +192,33 @@ def test_amplitude_harmonic_power(tmp_path):
 
 @pytest.mark.parametrize("peaks", [(0.15, 0.05), (0.05, 0.15), (-0.2, -0.3)])
 def test_tank_beyond_rail(tmp_path, peaks):
+    # The chip's VDD rises 40 mV with the top spike and its VSS falls 30 mV
+    # with the bottom one, so each excursion is taken less its rail's bounce.
     build_link(tmp_path, [0, 1, 0], tank_peaks=peaks)
     figures = evaluate("link", tmp_path)
-    assert figures["tank_beyond_rail_v"] == pytest.approx(max(peaks), abs=1e-6)
+    expected = max(peaks[0] - VDD_BUMP, peaks[1] + VSS_BUMP)
+    assert figures["tank_beyond_rail_v"] == pytest.approx(expected, abs=1e-6)
+    assert figures["vdd_bounce_v"] == pytest.approx(VDD_BUMP, abs=1e-9)
+    assert figures["vss_bounce_v"] == pytest.approx(-VSS_BUMP, abs=1e-9)
+
+
+@pytest.mark.parametrize("charges", [(1e-12, 2e-12), (2e-12, 1e-12)])
+def test_clamp_conduction_worst_cycle(tmp_path, charges):
+    # Pulses sit 0.4 periods into whole tank cycles away from the spikes; the
+    # DRV clamps carry displacement current only.
+    first, second = 0.5e-6 + 0.4 * PERIOD, 0.9e-6 + 0.4 * PERIOD
+    build_link(tmp_path, [0, 1, 0], clamp_pulses={"clamp_vss_tank": (first, charges[0]),
+                                                  "clamp_vdd_tank": (second, charges[1])})
+    figures = evaluate("link", tmp_path)
+    assert figures["clamp_tank_ua"] == pytest.approx(max(charges) / PERIOD * 1e6, abs=0.05)
+    assert abs(figures["clamp_drv_ua"]) < 0.05
+
+
+def test_clamp_conduction_on_drv(tmp_path):
+    build_link(tmp_path, [0, 1, 0], clamp_pulses={"clamp_vdd_drv": (0.6e-6 + 0.4 * PERIOD, 1e-12)})
+    figures = evaluate("link", tmp_path)
+    assert figures["clamp_drv_ua"] == pytest.approx(20.0, abs=0.05)
+    assert abs(figures["clamp_tank_ua"]) < 0.05
 
 
 @pytest.mark.parametrize("taus", [(118e-9, 80e-9), (80e-9, 118e-9)])
@@ -246,7 +294,8 @@ def test_cli_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["coil_pp_ma", "h3_dbc", "tank_beyond_rail_v", "envelope_ns",
+    assert names == ["coil_pp_ma", "h3_dbc", "tank_beyond_rail_v", "vdd_bounce_v",
+                     "vss_bounce_v", "clamp_tank_ua", "clamp_drv_ua", "envelope_ns",
                      "envelope_unrecovered", "reversals", "symbol_errors", "symbols",
                      "power_uw", "energy_nj"]
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)

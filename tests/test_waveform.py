@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dockcoil.waveform import (InputError, Spectrum, crossings, marker_window,
+from dockcoil.waveform import (InputError, Spectrum, crossings, cycle_means, marker_window,
                                read_params, read_record)
 
 CASES     = Path(__file__).parent / "cases"
@@ -111,6 +111,46 @@ def test_crossings_interpolate_and_sense():
     times, sense = crossings(time, values, 0.25)
     assert times == pytest.approx([0.25, 2.75])
     assert list(sense) == [1, -1]
+
+
+def test_cycle_means_cancel_displacement():
+    # A junction's C dV/dt cancels over each cycle and a 3 pC pulse in the
+    # fourth cycle stays, so that cycle averages 60 uA and the rest nothing.
+    time = random_grid(10 * PERIOD, 5)
+    omega = 2 * math.pi * FREQUENCY
+    reference = 0.9 + 0.5 * np.sin(omega * time)
+    pulse_at = 3.4 * PERIOD
+    knots = [pulse_at - 1e-9, pulse_at, pulse_at + 1e-9]
+    time = np.unique(np.concatenate((time, knots)))
+    reference = 0.9 + 0.5 * np.sin(omega * time)
+    current = (50e-15 * 0.5 * omega * np.cos(omega * time)
+               + np.interp(time, knots, [0.0, 3e-3, 0.0]))
+    means = cycle_means(time, current, reference, 0.9, PERIOD / 2)
+    assert means.size == 9
+    assert means[3] == pytest.approx(3e-12 / PERIOD, rel=1e-4)
+    assert np.max(np.abs(np.delete(means, 3))) < 1e-9
+
+
+def test_cycle_means_need_a_cycle():
+    time = random_grid(PERIOD, 6)
+    reference = 0.9 + 0.5 * np.sin(2 * math.pi * FREQUENCY * time)
+    with pytest.raises(InputError, match="cycle"):
+        cycle_means(time, np.ones_like(time), reference, 0.9, PERIOD / 2)
+
+
+def test_cycle_means_skip_short_glitch():
+    # A 1 ns dip after the third rising crossing crosses the level twice more
+    # and must not open a cycle of its own.
+    time = random_grid(6 * PERIOD, 7)
+    knots = [2 * PERIOD + 2e-9, 2 * PERIOD + 3e-9, 2 * PERIOD + 4e-9]
+    time = np.unique(np.concatenate((time, knots)))
+    reference = 0.9 + 0.5 * np.sin(2 * math.pi * FREQUENCY * time)
+    reference -= np.interp(time, knots, [0.0, 0.3, 0.0])
+    current = np.where(time < 2 * PERIOD, 1e-6, 3e-6)
+    means = cycle_means(time, current, reference, 0.9, PERIOD / 2)
+    assert means.size == 5
+    assert means[1] == pytest.approx(1e-6, rel=1e-2)
+    assert means[2] == pytest.approx(3e-6, rel=1e-2)
 
 
 def test_marker_window(tmp_path):

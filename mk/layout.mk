@@ -1,0 +1,30 @@
+# ==========================================================================
+# layout.mk    Output core layout from the Magic scripts
+# ==========================================================================
+
+LAYOUT_BUILD ?= build/layout
+MAGIC        ?= magic
+MAGICRC      ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+.PHONY: layout layout-png layout-clean
+
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	TMPDIR=/tmp $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(LAYOUT_BUILD)/$*.log 2>&1 \
+	    || { tail -20 $(LAYOUT_BUILD)/$*.log; exit 1; }
+	test -s $@
+
+# --------------------------------------------------------------------------
+# Pictures for the datasheet, committed in doc/
+# --------------------------------------------------------------------------
+
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do \
+	    $(PYTHON) -m dockcoil.layout_png $(LAYOUT_BUILD)/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
+
+layout-clean:
+	rm -rf $(LAYOUT_BUILD)
