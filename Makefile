@@ -8,7 +8,7 @@ PYTHON  ?= python3
 
 .PHONY: all test link driver bias trim signoff clean
 
-all: rtl layout
+all: rtl extract
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -16,10 +16,10 @@ include mk/layout.mk
 test:
 	$(PYTHON) -m pytest -q tests
 
-link driver bias trim: rtl layout
+link driver bias trim: rtl extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: rtl layout
+signoff: rtl extract
 	signoff run $(CONFIG)
 
 clean: rtl-clean layout-clean
@@ -55,7 +55,7 @@ trim-l1-low: rtl
 
 CROSSINGS := sweeps/crossings.toml
 
-crossings: rtl layout
+crossings: rtl extract
 	for bench in driver bias trim link; do \
 	    signoff sim $(CROSSINGS) $$bench --out build/crossings/$$bench || exit 1; \
 	done

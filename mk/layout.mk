@@ -7,9 +7,20 @@ MAGIC        ?= magic
 MAGICRC      ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: layout layout-png layout-clean
+EXTRACT_BUILD ?= build/extracted
+MERGED_BUILD  ?= build/merged
+
+.PHONY: layout extract layout-png layout-clean
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+
+# Capacitance-only extraction by signoff's own Magic run, then each group of
+# parallel fingers as one multi-finger device for the macro's benches
+extract: $(LAYOUT_CELLS:%=$(MERGED_BUILD)/%.spice)
+
+$(MERGED_BUILD)/%.spice: $(LAYOUT_BUILD)/%.gds signoff/%.toml spice/%.spice dockcoil/fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m dockcoil.fingers $(EXTRACT_BUILD)/$*.spice $@
 
 $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 	mkdir -p $(@D)
@@ -27,4 +38,4 @@ layout-png: layout
 	done
 
 layout-clean:
-	rm -rf $(LAYOUT_BUILD)
+	rm -rf $(LAYOUT_BUILD) $(EXTRACT_BUILD) $(MERGED_BUILD)
