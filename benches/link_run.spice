@@ -13,7 +13,7 @@
 .csparam supply    = {vdd}
 .csparam f_carrier = {f_carrier}
 
-.tran 0.4n 10.9u 0 0.4n
+.tran 0.4n 10.5u 0 0.4n
 
 .control
 set num_threads=1
@@ -25,12 +25,12 @@ save v(tank) v(drv) v(vdd) v(vss) i(vcoil) i(vsup) v(data) v(carrier_win) v(bpsk
 run
 
 * trimmed code, with gt because a bare greater-than sign redirects output
-meas tran b0 find v(code0) at=10.85u
-meas tran b1 find v(code1) at=10.85u
-meas tran b2 find v(code2) at=10.85u
-meas tran b3 find v(code3) at=10.85u
-meas tran b4 find v(code4) at=10.85u
-meas tran rg find v(range) at=10.85u
+meas tran b0 find v(code0) at=10.45u
+meas tran b1 find v(code1) at=10.45u
+meas tran b2 find v(code2) at=10.45u
+meas tran b3 find v(code3) at=10.45u
+meas tran b4 find v(code4) at=10.45u
+meas tran rg find v(range) at=10.45u
 let half_vdd   = supply / 2
 let code       = (b0 gt half_vdd) + 2*(b1 gt half_vdd) + 4*(b2 gt half_vdd) + 8*(b3 gt half_vdd) + 16*(b4 gt half_vdd)
 let trim_range = rg gt half_vdd

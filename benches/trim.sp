@@ -27,7 +27,7 @@ XTEST   clk40 done code0 code1 code2 code3 code4 rst_n tx_en trim_en
 .csparam r5        = {r5}
 .csparam cd        = {cd}
 
-.tran 0.4n 5.9u 0 0.4n
+.tran 0.4n 5.5u 0 0.4n
 
 .control
 set num_threads=1

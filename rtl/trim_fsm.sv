@@ -23,7 +23,7 @@ module trim_fsm (
     // Timing constants (carrier cycles)
     // ----------------------------------------------------------------------
 
-    localparam logic [4:0] START_WAIT = 5'd31;   // 32 cycles
+    localparam logic [4:0] START_WAIT = 5'd23;   // 24 cycles, past the bias start-up limit
     localparam logic [4:0] BIT_WAIT   = 5'd7;    // 8 cycles
     localparam logic [4:0] VOTES      = 5'd4;    // 5 samples
 
