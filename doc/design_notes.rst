@@ -89,13 +89,16 @@ search the off drains still go below -0.2 V for a while.
 3.4 Trim code at 1.1 uH below the budget
 ----------------------------------------
 
-At 1.1 uH the trim at tt ends at code 2 (ss_hot also 2), one code under the
-3 to 5 that the plan's capacitance budget gives, with 0.24 deg of residual
-phase at tt and 5.1 deg at ss_hot. The fixed capacitance at the tank is
-therefore about 0.8 pF above the budget, from the TANK wire estimate, the
-comparator input and the bank's off capacitance. Two codes of margin remain
-before TRIM_RANGE would flag the part. The case stays a listed miss until
-the fixed capacitance is trimmed back.
+At 1.1 uH the trim on the schematic ended at code 2 (ss_hot also 2), one
+code under the 3 to 5 that the plan's capacitance budget gives, from the
+TANK wire estimate, the comparator input and the bank's off capacitance.
+With the bank extracted its unit came out at 0.76 to 0.96 pF over the
+capacitor corners, and the trims at tt and every corner landed at codes 3
+(1.1 uH) to 21 (0.9 uH), so the whole range sat low in the bank. The board's
+tank capacitor is now 39 pF instead of 43 pF, which moves every code up by
+about five. The trims of the sign-off and of the crossings then land at
+codes 7 to 27, at least four from either end at every corner and both ends
+of L1.
 
 3.5 Tank swing at the ends of the coil range
 -------------------------------------------
@@ -156,9 +159,10 @@ and lowers the power, and the duty cycle at ss_hot moved only from 50.10 to
 50.20 %. Attempt 3 meets both ends at the board's nominal values, but it
 leaves the binding coil current row at 1.0 uH, ss_hot and 1.62 V with
 13.11 mA, 0.8 % above its limit, while C_D alone has a tolerance of 2 %.
-Its window in C_D is about 5.96 to 6.07 pF, so it was not taken. The
-1.1 uH end at 1.98 V stays a listed miss with 0.228 V for the kept design
-and 0.185 V as the best figure. Closing it needs a drive level that does
+Its window in C_D is about 5.96 to 6.07 pF, so it was not taken. With the
+core drawn and the tank capacitor re-centred (note 3.4), the 1.1 uH end at
+1.98 V gives 0.223 V at ff_cold and 0.208 V at ss_cold, met at tt and
+ss_hot, and stays a listed miss with 0.185 V as the best figure. Closing it needs a drive level that does
 not follow VDD or a further harmonic trap, each an architecture change.
 
 4. Trim logic co-simulation
@@ -193,43 +197,66 @@ the DRV and CLK40 edges took the rest. Each co-simulation bench now sets
 xtrtol to 7, the analog default, and a step cap of 0.4 ns. KLU was 17 %
 slower here, and bypass added time points.
 
-Each cut was checked figure by figure against the run before it, side by
-side in one batch on one machine. The schematic figures moved by at most:
-coil current 0.03 %, third harmonic 0.1 dB, envelope 0.02 ns, power 0.03 %,
-tank excursion (taken the old way) 2.5 mV at the DRV-edge spikes, duty
-0.03 points, shortest pulse 0.015 ns and residual phase 0.12 deg, with the
-same trim codes and no symbol error.
+That cut was checked figure by figure against the run before it, side by
+side in one batch on the schematic. The figures moved by at most: coil
+current 0.03 %, third harmonic 0.1 dB, envelope 0.02 ns, power 0.03 %, tank
+excursion (taken the old way) 2.5 mV at the DRV-edge spikes, duty 0.03
+points, shortest pulse 0.015 ns and residual phase 0.12 deg, with the same
+trim codes and no symbol error.
+
+5.3 Extracted core and shorter benches
+--------------------------------------
+
+Magic's flat extraction writes every finger as its own device, 145 devices
+for the three drawn blocks against 55 in their schematics, and each link
+run then took about a quarter more CPU. The macro's benches now simulate the
+extraction with each group of parallel fingers merged back into one
+multi-finger device and every parasitic capacitance kept. Against the
+per-finger netlist the link at tt moved by 0.5 mV in tank excursion and
+0.4 % in power, and the trim by 0.001 deg. The driver bench carries only
+the drive path and what loads DRV (its figures moved by 0.02 points and
+0.01 ns), and the FSM waits 24 carrier cycles instead of 32 before its
+first vote, which takes 0.4 us off each link and trim run. After that last
+change the trim at ff_cold and 1.1 uH ended one code higher, at 3.1 deg
+instead of 8.3 deg, a decision between two neighbouring codes.
+
+The table gives the CPU of single runs measured side by side, the first
+column in one batch with the second and the last in a later batch against
+the second. Machines of this kind differ by up to 12 % between batches, so
+the ratios are taken within a batch and chained.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - CPU before
-     - CPU after
-     - Ratio
+     - Before
+     - After the step control and the merged core
+     - Final
+     - Final against before
    * - link, tt, 1.8 V
-     - 585 s
-     - 239 s
-     - 0.41
-   * - link, ss_hot, 1.62 V
-     - 557 s
-     - 230 s
-     - 0.41
+     - 784 s
+     - 298 s
+     - 281 s
+     - 0.37
    * - link, ff_cold, 1.98 V
-     - 642 s
-     - 324 s
-     - 0.50
+     - 825 s
+     - 400 s
+     - 378 s
+     - 0.41
    * - trim, tt, 1.1 uH
-     - 327 s
-     - 142 s
-     - 0.43
+     - 399 s
+     - 168 s
+     - 149 s
+     - 0.36
    * - driver, tt
-     - 126 s
-     - 53 s
-     - 0.42
+     - 153 s
+     - 28 s
+     - 28 s
+     - 0.19
 
-The three link runs together took 0.44 of their CPU before. The comparator
-tail, once ten separate units, is one device of ten fingers.
+"Before" is the design and benches of the last landing on the schematic,
+"final" is this design with the output core extracted. The whole sign-off
+of the macro's configuration is recorded in the README.
 
 6. Benches and measurement
 ==========================
@@ -285,6 +312,12 @@ The first stage is now a 2/5 copy of the mirror output device loaded by two
 mirrored tail units, so it trips where STAGE equals DIODE at every corner.
 The systematic offset fell to 0.06 to 0.31 mV, and the delay on a 110 mV/ns
 tank slope rose from about 0.8 to about 1.3 ns.
+
+The quadrature sampler's delay line still allowed for the old comparator,
+so the first whole run with the core drawn trimmed a code or two late, with
+7.0 to 14.8 deg of residual phase (ff_cold at 1.1 uH failed). XRCMP in the
+sampler's delay line is now 42 um instead of 17.6 um, chosen from trim runs
+at 30, 42 and 54 um at tt and at ss_hot with 0.9 uH.
 
 7.2 Generator cells in a script
 -------------------------------

@@ -141,8 +141,10 @@ that now covers it.
        and the 0.1 ns step cap then set most of the time points.
      - blocks every landing
      - Every co-simulation bench sets xtrtol to 7, the analog default, and a
-       0.4 ns step cap. No row, corner, supply point, sample or symbol was
-       dropped
+       0.4 ns step cap. The driver bench carries only the drive path and its
+       load, the extracted core's parallel fingers are merged, and the FSM
+       waits 24 carrier cycles before its first vote. No row, corner, supply
+       point, sample or symbol was dropped
      - CPU of each bench in the design notes (section 5), CI time in the
        README
    * - The tank overswing was taken against the bench supply and board
@@ -165,15 +167,16 @@ that now covers it.
        limit is missed at 1.1 uH and 1.98 V.
      - risks the pad diodes at 1.1 uH
      - Analysis and three recorded attempts in the design notes (section
-       3.5). The slower DRV edge of the second attempt is kept
+       3.5). The slower DRV edge of the second attempt is kept. Still
+       missed at ss_cold and ff_cold (0.208 and 0.223 V)
      - link runs at the coil range ends at every corner (make targets
        link-l1-low and link-l1-high); listed as pending with its best figure
    * - Extraction adds capacitance at TANK, and the trim code at 1.1 uH sat
        two codes from TRIM_RANGE.
      - risks trim range in production
-     - Fixed tank capacitance re-centred after extraction (see the README's
-       trim codes)
-     - trim bench at three L1 and every corner, extracted
+     - Board tank capacitor 39 pF instead of 43 pF after the bank was
+       extracted, so the codes land at 7 to 27
+     - trim bench at three L1 and every corner, extracted, and the crossings
    * - The quadrature carrier comes from CLK40's falling edge, so 1 % of CLK40
        duty error moves the sampling instant by 0.25 ns.
      - risks residual phase
