@@ -10,15 +10,11 @@ dock-coil driver bench: DRV duty and shortest pulse with the board load
 
 .include ../spice/board.spice
 .include tester.spice
+.include clock.spice
 
 * --------------------------------------------------------------------------
-* Supply, clock and drive path
+* Drive path
 * --------------------------------------------------------------------------
-VSUP    vsup   0      {vdd}
-.param clk_duty = 0.5
-VCLK    clk_s  0      PULSE(0 {vdd} 1n 0.3n 0.3n {clk_duty*25n - 0.3n} 25n)
-RCLK    clk_s  clk40  50
-
 XSEL    clk40 data tx_en trim_en rst_n ph vdd vss phase_select
 XPRE    ph pre vdd vss predriver
 XOUT    pre drv vdd vss output_stage

@@ -4,13 +4,7 @@
 * Included after board.spice and coil_driver.spice. The including bench
 * adds the tester, which drives the control pins.
 
-* supply
-VSUP    vsup   0      {vdd}
-
-* 40 MHz clock through 50 Ohm with 0.3 ns edges, duty taken at mid-swing
-.param clk_duty = 0.5
-VCLK    clk_s  0      PULSE(0 {vdd} 1n 0.3n 0.3n {clk_duty*25n - 0.3n} 25n)
-RCLK    clk_s  clk40  50
+.include clock.spice
 
 * macro
 XDUT    clk40 data tx_en trim_en rst_n set0 set1 set2 set3 set4

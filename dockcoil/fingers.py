@@ -9,6 +9,7 @@ from pathlib import Path
 
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_")
 SIZES     = ("ad", "pd", "as", "ps")
+SWAPPED   = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class NetlistError(ValueError):
@@ -43,7 +44,7 @@ def merge(lines):
     model, gate, body, width and length written as one device with nf.
     Drain and source areas are summed on the terminal each sits on. A device
     with all four terminals on one net carries nothing and is left out."""
-    output, groups, order = [], {}, []
+    output, groups = [], {}
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if len(fields) > 5 and line[:1] in "Xx" and MOS_MODEL.match(fields[5]):
@@ -55,14 +56,12 @@ def merge(lines):
                 groups[key] = {"name": name, "nets": (drain, gate, source, body),
                                "model": model, "w": params["w"], "l": params["l"],
                                "count": 0, "sizes": dict.fromkeys(SIZES, 0.0)}
-                order.append(key)
                 output.append(key)
             group = groups[key]
             group["count"] += 1
             flipped = drain != group["nets"][0]
             for size in SIZES:
-                target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[size] if flipped else size
-                group["sizes"][target] += params[size]
+                group["sizes"][SWAPPED[size] if flipped else size] += params[size]
         else:
             output.append(line)
     return [device_line(groups[item]) if isinstance(item, tuple) else item for item in output]
