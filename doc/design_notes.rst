@@ -345,3 +345,148 @@ each unit carries a metal 3 strip along its bottom edge for its via.
 The pair's dummies first had their gates on VSS and their source and drain
 on TAIL, so LVS counted an extra lvt device. Each dummy now has every
 terminal on its own outer TAIL strip and is dropped as shorted.
+
+8. Trim logic hardening
+=======================
+
+The trim FSM is synthesised, placed and routed on sky130_fd_sc_hd through
+the OpenROAD flow scripts, timed at 40 MHz (25 ns) although PH runs at
+20 MHz. Its 30 registers are split between PH and a gated copy of it. The
+two TRIM_EN synchroniser stages, the edge detect, the two stages of the
+sequencer reset synchroniser and the clock enable stay on PH. The PD
+synchroniser, the sequencer and the result registers run on the output of a
+sky130_fd_sc_hd__dlclkp_1, which is instantiated in the RTL.
+
+8.1 Start latency of the registered clock enable
+------------------------------------------------
+
+The clock enable is a register, so the gated registers see a start one
+cycle after the edge detect that finds it. The first wait is therefore 23
+cycles (START_WAIT of 22) instead of 24, and the first vote and DONE keep
+their carrier cycle. BIAS_EN and the first code of the search come one
+cycle later, which leaves 1.15 us of bias start-up before the first vote.
+An Icarus run of the previous and the new RTL side by side, through eleven
+trims (target codes 0 to 31 and two aborts), gave DONE 84 cycles after the
+TRIM_EN edge in both, with the same codes, TRIM_RANGE and HALF in every
+trim, and no gated clock edge in 200 cycles of transmit mode.
+
+The enable is taken from trim_sync, the edge detect and the busy sequencer.
+An enable from trim_sync and the busy sequencer alone would stop the clock
+after a TRIM_EN pulse of one carrier cycle with the sequencer left in SETTLE,
+so the edge detect is part of it.
+
+8.2 Kit cell model in co-simulation
+-----------------------------------
+
+The co-simulation and the reset test compile the kit's Verilog models of
+sky130_fd_sc_hd with FUNCTIONAL, which selects the views without timing
+checks, so the gated clock changes in the same time step as PH. Icarus
+warned 58 times that UNIT_DELAY was undefined, which the kit's flop views
+use, so it is defined empty.
+
+The link bench at tt and 1.8 V was run on the RTL before and after the
+change. The table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Trim code
+     - 15
+     - 15
+   * - Coil current
+     - 15.188 mA pp
+     - 15.187 mA pp
+   * - Third harmonic
+     - -57.307 dBc
+     - -57.315 dBc
+   * - Tank beyond the rails
+     - 0.08463 V
+     - 0.08462 V
+   * - Envelope recovery
+     - 304.88 ns
+     - 304.89 ns
+   * - Symbol errors
+     - 0 of 12
+     - 0 of 12
+   * - Average power
+     - 637.02 uW
+     - 637.03 uW
+
+8.3 Output delay against the TRIM_SET path
+------------------------------------------
+
+The first routed FSM missed setup by 1.26 ns at the slow corner on the
+path from TRIM_SET to BANK, because the 5 ns output delay of every output
+was taken from that path's 5 ns maximum delay as well. The outputs only
+drive static controls of the analog blocks, so their output delay is now
+zero and they must settle within the timed period. TRIM_SET to BANK keeps
+its 5 ns, a tenth of the carrier period.
+
+8.4 Flow results
+----------------
+
+The flow uses the kit's ss_100C_1v60 and ff_n40C_1v95 libraries as its slow
+and fast corners, with a hold margin of 0.15 ns. Each corner is then loaded
+alone in OpenSTA on the routed design with its extracted parasitics and the
+5 % derate. The table gives the results of the fsm_flow bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - Routing and antenna violations
+     - 0
+     - detailed route and final antenna check
+   * - Worst setup slack
+     - 3.244 ns
+     - slow, TRIM_SET to BANK
+   * - Worst hold slack
+     - 0.156 ns
+     - fast, sar[0]
+   * - Cells without fill and taps
+     - 220
+     - 30 registers, 1 clock gate
+   * - Cell area
+     - 2295 um2
+     - 55 % of the core
+
+Recovery and removal of the sequencer reset are timed from its synchroniser
+to the gated registers. RST_N, TX_EN, TRIM_EN and PD are false paths, since
+they are asynchronous to PH and reach registers only through synchronisers
+or as resets of registers that hold their value after release.
+
+One flow run with its timing and power sessions took 131 to 142 s of CPU
+in three runs, and 2.4 minutes on two cores shared with another busy
+process. The flow's make
+lvs is not run, because as installed it stops while KLayout reads the
+platform's cell CDL with a pin count mismatch in one of the kit's cells.
+
+8.5 Power of the logic
+----------------------
+
+The power of the routed FSM is taken from OpenSTA at the typical corner
+(tt, 1.8 V, 25 C) with PH at 20 MHz, static mode pins and the clock enable
+held at its mode value. PD is taken to change on every other carrier cycle
+during a search, and the other registers' activity is propagated by
+OpenSTA, not simulated. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Power
+   * - Trim
+     - 59.0 uW
+   * - Transmit, clock gated
+     - 26.0 uW
+   * - Transmit, clock gate held on
+     - 57.7 uW
+
+The gate saves about 32 uW in transmit mode. The link bench runs the FSM as
+RTL, so its average power of 637 uW contains the FSM's output buffers but
+not these 26 uW of logic.

@@ -21,6 +21,16 @@ TESTER_PARAMS_driver := -GDRIVER=1
 # one more CLK40 edge in reset starts the divide-by-2 flop in its other phase
 TESTER_PARAMS_late   := -GDRIVER=0 -GRESET_EDGES=5
 
+# --------------------------------------------------------------------------
+# Kit cell models for the trim FSM's clock gate
+# --------------------------------------------------------------------------
+
+# FUNCTIONAL and an empty UNIT_DELAY give zero-delay cells, so the gated
+# clock moves in the same time step as the free-running one.
+HD_VERILOG   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+HD_MODELS    := $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+HD_DEFINES   := -DFUNCTIONAL -DUNIT_DELAY=
+
 .PHONY: rtl rtl-lint rtl-clean
 
 rtl: $(RTL_BUILD)/trim_fsm.vvp $(RTL_BUILD)/tester_link.so $(RTL_BUILD)/tester_driver.so \
@@ -32,7 +42,7 @@ rtl: $(RTL_BUILD)/trim_fsm.vvp $(RTL_BUILD)/tester_link.so $(RTL_BUILD)/tester_d
 
 $(RTL_BUILD)/trim_fsm.vvp: $(RTL_FSM_SRC)
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s trim_fsm_cosim -o $@ $(RTL_FSM_SRC)
+	$(IVERILOG) -g2012 -Wall $(HD_DEFINES) -s trim_fsm_cosim -o $@ $(RTL_FSM_SRC) $(HD_MODELS)
 
 # --------------------------------------------------------------------------
 # Tester on Verilator
@@ -66,9 +76,10 @@ $(RTL_BUILD)/tester_%.so: $(RTL_TESTER)
 # --------------------------------------------------------------------------
 
 rtl-lint:
-	$(IVERILOG) -g2012 -Wall -s trim_fsm_cosim -o /dev/null $(RTL_FSM_SRC)
+	$(IVERILOG) -g2012 -Wall $(HD_DEFINES) -s trim_fsm_cosim -o /dev/null $(RTL_FSM_SRC) $(HD_MODELS)
 	$(IVERILOG) -g2012 -Wall -s tester_cosim -o /dev/null $(RTL_TESTER)
-	$(VERILATOR) --lint-only -Wall --top-module trim_fsm_cosim $(RTL_FSM_SRC)
+	$(VERILATOR) --lint-only -Wall --top-module trim_fsm_cosim $(HD_DEFINES) $(RTL_FSM_SRC) \
+	    $(addprefix -v ,$(HD_MODELS))
 	$(VERILATOR) --lint-only -Wall -Wno-DECLFILENAME --top-module tester_cosim $(RTL_TESTER)
 
 rtl-clean:

@@ -23,7 +23,11 @@ module trim_fsm (
     // Timing constants (carrier cycles)
     // ----------------------------------------------------------------------
 
-    localparam logic [4:0] START_WAIT = 5'd23;   // 24 cycles, past the bias start-up limit
+    // The start reaches the gated sequencer one cycle after the TRIM_EN edge
+    // detect, so the first wait is cut to 23 cycles to keep the first vote
+    // and DONE on their carrier cycle. BIAS_EN and the first code come one
+    // cycle later, with 1.15 us of bias start-up before the first vote.
+    localparam logic [4:0] START_WAIT = 5'd22;   // 23 cycles
     localparam logic [4:0] BIT_WAIT   = 5'd7;    // 8 cycles
     localparam logic [4:0] VOTES      = 5'd4;    // 5 samples
 
@@ -34,42 +38,90 @@ module trim_fsm (
     } state_t;
 
     // ----------------------------------------------------------------------
-    // Input synchronisers
+    // Sequencer reset synchroniser
     // ----------------------------------------------------------------------
 
-    logic pd_meta, pd_sync;
-    logic trim_meta, trim_sync, trim_prev;
-    logic tx_meta, tx_sync;
-    logic seq_rst_n;
-
     // The sequencer is cleared asynchronously when TX_EN falls, because the
-    // carrier (and with it clk) can stop in that mode. Release is harmless
-    // since IDLE only leaves on tx_sync, which is two flops behind tx_en.
-    assign seq_rst_n = rst_n & tx_en;
+    // carrier (and with it clk) can stop in that mode. Its release goes
+    // through two flops, so the gated registers see it as a timed recovery.
+    logic tx_rst_n;
+    logic seq_rst_meta, seq_rst_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            pd_meta   <= 1'b0;
-            pd_sync   <= 1'b0;
-            trim_meta <= 1'b0;
-            trim_sync <= 1'b0;
-            trim_prev <= 1'b0;
+    assign tx_rst_n = rst_n & tx_en;
+
+    always_ff @(posedge clk or negedge tx_rst_n) begin
+        if (!tx_rst_n) begin
+            seq_rst_meta <= 1'b0;
+            seq_rst_n    <= 1'b0;
         end else begin
-            pd_meta   <= pd;
-            pd_sync   <= pd_meta;
-            trim_meta <= trim_en;
-            trim_sync <= trim_meta;
-            trim_prev <= trim_sync;
+            seq_rst_meta <= 1'b1;
+            seq_rst_n    <= seq_rst_meta;
         end
     end
 
-    always_ff @(posedge clk or negedge seq_rst_n) begin
-        if (!seq_rst_n) begin
-            tx_meta <= 1'b0;
-            tx_sync <= 1'b0;
+    // ----------------------------------------------------------------------
+    // TRIM_EN synchroniser and edge detect
+    // ----------------------------------------------------------------------
+
+    logic trim_meta, trim_sync, trim_prev, trim_rise;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_meta <= 1'b0;
+            trim_sync <= 1'b0;
+            trim_prev <= 1'b0;
+            trim_rise <= 1'b0;
         end else begin
-            tx_meta <= 1'b1;
-            tx_sync <= tx_meta;
+            trim_meta <= trim_en;
+            trim_sync <= trim_meta;
+            trim_prev <= trim_sync;
+            trim_rise <= trim_sync && !trim_prev;
+        end
+    end
+
+    // ----------------------------------------------------------------------
+    // Clock gate
+    // ----------------------------------------------------------------------
+
+    // The gated registers change only while the sequencer is busy or a start
+    // is pending, and the registered enable decides one edge ahead. trim_rise
+    // covers the start edge, trim_sync the abort edge after TRIM_EN falls,
+    // and busy the edge that returns the sequencer to IDLE.
+    state_t state;
+    logic   busy;
+    logic   clock_on;
+    logic   gclk;
+
+    assign busy = (state != IDLE);
+
+    always_ff @(posedge clk or negedge seq_rst_n) begin
+        if (!seq_rst_n)
+            clock_on <= 1'b0;
+        else
+            clock_on <= trim_sync || trim_rise || busy;
+    end
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (clock_on),
+        .GCLK (gclk)
+    );
+
+    // ----------------------------------------------------------------------
+    // PD synchroniser
+    // ----------------------------------------------------------------------
+
+    // PD is read only in a vote, at least 23 gated cycles after a start, so
+    // its synchroniser is gated too.
+    logic pd_meta, pd_sync;
+
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_meta <= 1'b0;
+            pd_sync <= 1'b0;
+        end else begin
+            pd_meta <= pd;
+            pd_sync <= pd_meta;
         end
     end
 
@@ -77,7 +129,6 @@ module trim_fsm (
     // Sequencer
     // ----------------------------------------------------------------------
 
-    state_t     state;
     logic [4:0] count;
     logic [2:0] votes;
     logic [2:0] bit_index;
@@ -89,7 +140,7 @@ module trim_fsm (
     logic [4:0] sar;
     logic [4:0] sar_decided;
 
-    assign start      = (state == IDLE) && tx_sync && trim_sync && !trim_prev;
+    assign start      = (state == IDLE) && seq_rst_n && trim_rise;
     assign votes_next = votes + {2'b00, pd_sync};
     assign last_vote  = (state == VOTE) && (count == 5'd0);
     assign lagging    = (votes_next >= 3'd3);
@@ -100,7 +151,7 @@ module trim_fsm (
             sar_decided[bit_index] = 1'b0;
     end
 
-    always_ff @(posedge clk or negedge seq_rst_n) begin
+    always_ff @(posedge gclk or negedge seq_rst_n) begin
         if (!seq_rst_n) begin
             state     <= IDLE;
             count     <= 5'd0;
@@ -154,7 +205,7 @@ module trim_fsm (
     // they are cleared by RST_N only.
     logic half_on;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             sar        <= 5'b00000;
             done       <= 1'b0;

@@ -1,0 +1,115 @@
+# ==========================================================================
+# model.py    Build and run the real-number model in Icarus
+# ==========================================================================
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from . import logic
+from .waveform import InputError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+MODEL_SOURCES = ["model/complex_pkg.sv", "model/coil_model.sv"]
+
+BUILD_SECONDS = 300
+RUN_SECONDS = 900
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+RUNNER = "model/model_run.sv"
+
+
+def build(folder, top="model_run", top_file=RUNNER):
+    """Compiles the model, the FSM and a top into folder/TOP.vvp."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{top}.vvp"
+    sources = [ROOT / name for name in MODEL_SOURCES + list(logic.FSM_SOURCES) + [top_file]]
+    command = (["iverilog", "-g2012", "-Wall", *logic.HD_DEFINES, "-s", top, "-o", str(output)]
+               + [str(path) for path in sources + logic.kit_models()])
+    result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_SECONDS)
+    (folder / f"{top}.build.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not output.is_file():
+        raise InputError(f"iverilog failed for {top}: {result.stderr.strip()[-2000:]}")
+    return output
+
+
+def plusargs(values):
+    arguments = []
+    for name, value in values.items():
+        if isinstance(value, float):
+            arguments.append(f"+{name}={value:.9g}")
+        else:
+            arguments.append(f"+{name}={value}")
+    return arguments
+
+
+def parse_figures(text, finished="MODEL DONE"):
+    """Reads 'name = number' lines; the run must end with its finish line."""
+    lines = text.splitlines()
+    if finished not in (line.strip() for line in lines):
+        raise InputError(f"the run did not print '{finished}'")
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise InputError(f"figure line '{line.strip()}' has no number") from None
+        if not math.isfinite(value):
+            raise InputError(f"figure {match.group(1)} is not finite")
+        figures[match.group(1)] = value
+    return figures
+
+
+def run(vvp, folder, params, mode, log_name=None, **values):
+    """Runs one model mode; returns its figures and its printed text."""
+    folder = Path(folder)
+    arguments = ["vvp", "-n", str(vvp), f"+params={params}", f"+mode={mode}"] + plusargs(values)
+    result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder,
+                            timeout=RUN_SECONDS)
+    log = folder / (log_name or f"model_{mode}.log")
+    log.write_text(" ".join(arguments) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise InputError(f"model run {mode} failed, see {log}")
+    return parse_figures(result.stdout), result.stdout
+
+
+# ==========================================================================
+# Board values
+# ==========================================================================
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+# board values that the model takes, as board.spice names them
+BOARD_VALUES = ("f_carrier", "l1", "q_coil", "c_tank", "l3", "c3", "l5", "c5", "cd",
+                "l_bond", "r_bond", "c_board", "c_vmid")
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
+NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise InputError(f"'{text}' is not a SPICE number")
+    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def board_values(path=ROOT / "spice/board.spice"):
+    """The model's board values, read from the benches' own board."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = PARAM.match(line.strip())
+        if match and match.group(1) in BOARD_VALUES:
+            values[match.group(1)] = spice_number(match.group(2))
+    missing = [name for name in BOARD_VALUES if name not in values]
+    if missing:
+        raise InputError(f"{path}: no value for {', '.join(missing)}")
+    return values

@@ -1,0 +1,118 @@
+# ==========================================================================
+# model_bench.py    Model and trim command benches
+# ==========================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import characterise, model, transistor_runs
+from .post import format_value
+from .waveform import InputError
+
+SYMBOLS = 10
+SEED = 7
+
+
+def corner_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise InputError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def board_at_corner():
+    """Board values of the benches, with this run's coil and corner values."""
+    values = model.board_values()
+    for name in values:
+        given = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if given:
+            values[name] = model.spice_number(given)
+    return values
+
+
+def model_parameters(folder):
+    values = characterise.characterise(folder / "blocks")
+    path = folder / "model.par"
+    characterise.write_parameters(path, values, os.environ.get("SIGNOFF_CORNER", "?"))
+    return path
+
+
+def model_trim(folder, params, board):
+    vvp = model.build(folder / "model")
+    figures, _ = model.run(vvp, folder / "model", params, "trim", **board)
+    return vvp, figures
+
+
+def percent_error(value, reference):
+    if reference <= 0:
+        raise InputError(f"reference power {reference} is not positive")
+    return 100.0 * abs(value - reference) / reference
+
+
+# ==========================================================================
+# model: average power of the model against the transistors
+# ==========================================================================
+
+def model_bench(folder):
+    params = model_parameters(folder)
+    board = board_at_corner()
+    vvp, trim = model_trim(folder, params, board)
+    code = int(trim["code"])
+
+    transistors = transistor_runs.power_run(folder / "transistors", code, SYMBOLS, SEED)
+    data = folder / "model" / "data.txt"
+    data.write_text("".join(f"{bit}\n" for bit in transistors["bits"]))
+    settle = transistors["settle_periods"]
+    (folder / "model" / "settle.txt").write_text(f"{settle}\n")
+    figures, _ = model.run(vvp, folder / "model", params, "power", code=code, data=data.name,
+                           settle=settle, trace="trace.txt", **board)
+
+    return {"power_error_pct": percent_error(figures["power_uw"], transistors["power_uw"]),
+            "model_power_uw": figures["power_uw"],
+            "transistor_power_uw": transistors["power_uw"],
+            "model_coil_pp_ma": figures["coil_pp_ma"],
+            "transistor_coil_pp_ma": transistors["coil_pp_ma"],
+            "code": code}
+
+
+# ==========================================================================
+# trim: code chosen on the model, phase on the transistors
+# ==========================================================================
+
+def trim_bench(folder):
+    params = model_parameters(folder)
+    board = board_at_corner()
+    _, trim = model_trim(folder, params, board)
+    code = int(trim["code"])
+
+    transistors = transistor_runs.apply_run(folder / "transistors", code)
+    return {"phase_deg": transistors["phase_deg"],
+            "phase_signed_deg": transistors["phase_signed_deg"],
+            "code": code,
+            "trim_range": trim["trim_range"],
+            "model_phase_deg": trim["phase_signed_deg"],
+            "model_best_code": trim["best_code"],
+            "coil_pp_ma": transistors["coil_pp_ma"]}
+
+
+BENCHES = {"model": model_bench, "trim": trim_bench}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dockcoil.model_bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    try:
+        results = BENCHES[arguments.bench](corner_folder())
+    except (InputError, RuntimeError, OSError, KeyError, ValueError) as error:
+        print(f"dockcoil.model_bench {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
