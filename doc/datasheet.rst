@@ -175,7 +175,7 @@ capacitor because the extracted bank moved every code down (section 3.4).
 The table holds every row of the specification, then the project's own
 rows. Figures come from the recorded whole `.ci/run` on a clean clone, with
 the bench in parentheses, and the coil is 1.0 uH unless a row says
-otherwise. TBD marks a figure that the final run will fill in.
+otherwise.
 
 ============================  ===================  ============  ===========  =============================  ===========  ================  =========================
 Parameter                     Row                  Limit         Worst        Where                          Margin       Source            Run
@@ -191,13 +191,13 @@ Energy per bit (stretch)      energy_per_bit       <= 0.36 nJ    0.255 nJ     tt
 DRV duty cycle, untrimmed     duty_cycle           50 +/- 1.5 %  50.36 %      ss_cold                        1.14 points  extracted core    `.ci/run` (driver)
 DRV duty over mismatch        duty_cycle_mismatch  50 +/- 1.5 %  50.26 %      tt, 10 samples                 1.24 points  extracted core    `.ci/run` (driver)
 Bias start-up to 5 %          bias_startup         <= 1000 ns    342 ns       ss_cold                        658 ns       extracted core    `.ci/run` (bias)
-Residual tank phase           residual_phase       <= 12 deg     TBD          every corner, 0.9 to 1.1 uH    TBD          model, extracted  TBD
-Model against transistors     model_power          <= 10 %       TBD          every corner                   TBD          model, extracted  TBD
-FSM bench failures            fsm_bench            0             TBD          tt block values                TBD          RTL on the model  TBD
-Unknown outputs after reset   fsm_reset            0             TBD          RTL in Icarus                  TBD          RTL               TBD
-Route and DRC violations      fsm_route            0             TBD          routed FSM                     TBD          routed layout     TBD
-Setup slack                   fsm_setup            >= 0 ns       TBD          slow and fast, 5 % derate      TBD          routed layout     TBD
-Hold slack                    fsm_hold             >= 0 ns       TBD          slow and fast, 5 % derate      TBD          routed layout     TBD
+Residual tank phase           residual_phase       <= 12 deg     10.05 deg    ff_cold, 0.9 uH                1.95 deg     model, extracted  `.ci/run` (trim)
+Model against transistors     model_power          <= 10 %       4.96 %       ff_cold                        5.04 points  model, extracted  `.ci/run` (model)
+FSM bench failures            fsm_bench            0             0 of 59      tt block values                met          RTL on the model  `.ci/run` (fsm)
+Unknown outputs after reset   fsm_reset            0             0 in 54      RTL in Icarus                  met          RTL               `.ci/run` (fsm_reset)
+Route and DRC violations      fsm_route            0             0            routed FSM                     met          routed layout     `.ci/run` (fsm_flow)
+Setup slack                   fsm_setup            >= 0 ns       3.244 ns     slow, 5 % derate               3.244 ns     routed layout     `.ci/run` (fsm_flow)
+Hold slack                    fsm_hold             >= 0 ns       0.156 ns     fast, 5 % derate               0.156 ns     routed layout     `.ci/run` (fsm_flow)
 Shortest DRV pulse            min_pulse            >= 24 ns      24.76 ns     ss_cold                        0.76 ns      extracted core    `.ci/run` (driver)
 Tank clamp conduction         tank_clamps_off      <= 1 uA       2.7 nA       ff_cold, 1.98 V                0.997 uA     extracted core    `.ci/run` (link)
 Output stage on-resistance    output_ron           <= 50 Ohm     44.9 Ohm     ss_cold                        5.1 Ohm      extracted block   `.ci/run` (output_stage)
@@ -279,26 +279,41 @@ The model bench runs the model and the extracted core with one PRBS pattern
 at the code that the FSM chose on the model, and compares their average
 power. The table gives the result at the four corners.
 
-=======  ===========  ================  =====  =======  ===
-Corner   Model power  Transistor power  Error  Limit    Run
-=======  ===========  ================  =====  =======  ===
-tt       TBD          TBD               TBD    <= 10 %  TBD
-ss_hot   TBD          TBD               TBD    <= 10 %  TBD
-ss_cold  TBD          TBD               TBD    <= 10 %  TBD
-ff_cold  TBD          TBD               TBD    <= 10 %  TBD
-=======  ===========  ================  =====  =======  ===
+=======  ===========  ================  ======  =======  =================
+Corner   Model power  Transistor power  Error   Limit    Run
+=======  ===========  ================  ======  =======  =================
+tt       826.2 uW     799.5 uW          3.33 %  <= 10 %  `.ci/run` (model)
+ss_hot   661.4 uW     643.7 uW          2.76 %  <= 10 %  `.ci/run` (model)
+ss_cold  655.9 uW     642.5 uW          2.09 %  <= 10 %  `.ci/run` (model)
+ff_cold  1026.1 uW    977.7 uW          4.96 %  <= 10 %  `.ci/run` (model)
+=======  ===========  ================  ======  =======  =================
+
+The codes were 14, 13, 16 and 16. The coil current agreed within 1.5 %
+(15.04 against 14.84 mA pp at tt). The model reads high on power at every
+corner, by 13 to 48 uW, and the difference was not traced further. Its
+tank phase at one code was within 1.4 deg of the transistors' at every
+corner, so the FSM's search on the model lands on the code that the
+in-circuit search finds (14 at tt and 1.0 uH in both).
 
 The records too long for the transistors run on the model alone, each as a
 make target. The table gives their recorded results.
 
-==================================================  ==============================================  ===========  ======
-Record                                              Figures                                         Make target  Result
-==================================================  ==============================================  ===========  ======
-L1 from 0.9 to 1.1 uH in 11 steps, trimmed at each  code, residual phase, coil current, tank swing  TBD          TBD
-All 32 codes, HALF off and on                       phase, coil current, tank swing, power          TBD          TBD
-1000 PRBS symbols at the trimmed code               average power, energy per bit, coil current     TBD          TBD
-Supply from 1.62 to 1.98 V, random BPSK             average power, coil current, tank swing         TBD          TBD
-==================================================  ==============================================  ===========  ======
+===============================================  ==============================================  ==============  ==========================================
+Record                                           Figures                                         Make target     Result
+===============================================  ==============================================  ==============  ==========================================
+L1 from 0.9 to 1.1 uH in 11 steps, trimmed       code, residual phase, coil current, tank swing  model-records   codes 23 to 7, phase 1.2 to 7.8 deg, 14.86 to 15.16 mA pp, no TRIM_RANGE
+All 32 codes, HALF off and on                    phase, coil current, tank swing, power          model-records   58 deg at code 0 to -58 deg at code 31 (HALF on), 1.7 to 6.3 deg a code
+1000 PRBS symbols at the trimmed code (14)       average power, energy per bit, coil current     model-records   745 uW, 0.298 nJ a bit, 15.04 mA pp
+Supply from 1.62 to 1.98 V, 100 PRBS symbols     average power, coil current, tank swing         model-records   616 to 880 uW, 13.54 to 16.54 mA pp
+===============================================  ==============================================  ==============  ==========================================
+
+No record shows a miss. They were run by `make plots` with the block
+values of tt from its own model bench run, with the output core extracted.
+The model's tank swing does not include the DRV edge step or the rail
+bounce, so its overswing (at most 0.129 V at 1.1 uH and 1.8 V) is below the
+transistors' and is not used for the tank_overswing row. The supply sweep
+keeps the block values of tt and changes only the supply, so it shows the
+drive's slope and not a corner.
 
 The plots below are made by `make plots`.
 
@@ -366,7 +381,8 @@ The points below are unmet, estimated or not simulated.
 * Transmitting within 5 ms of power-up, before VMID settles, is not
   simulated. Every bench starts from an operating point with VMID settled.
 * A TRIM_EN edge while TX_EN is low, followed by TX_EN rising (section 3),
-  is not simulated with PH stopped as the macro stops it.
+  is simulated in the FSM bench on RTL with PH held high as phase_select
+  holds it, and not on the transistors.
 * The FSM is routed and timed through the OpenROAD flow, and the router
   counts its DRC violations. The flow's LVS is not run, because as
   installed it stops on a pin count mismatch in the platform's cell CDL.

@@ -490,3 +490,69 @@ OpenSTA, not simulated. The table gives the figures.
 The gate saves about 32 uW in transmit mode. The link bench runs the FSM as
 RTL, so its average power of 637 uW contains the FSM's output buffers but
 not these 26 uW of logic.
+
+9. Model and model-chosen trim
+==============================
+
+coil_model steps once per carrier period. The drive path (R_on, the chip
+DRV node, bond wire, traps and C_D) is a chain of two-ports, and the tank
+(board capacitor, coil to VMID, and the chip TANK node with the bank through
+its bond wire) is its load. The tank envelope settles toward the steady
+state of the present drive through the root of the loaded network nearest
+the carrier, found by Newton's method once for each bank setting. Its
+block values come from dockcoil.characterise, which each model and trim
+run repeats at its own corner (about 30 to 35 s of CPU).
+
+9.1 Reset that never reached the flops
+---------------------------------------
+
+The first runner held RST_N low from time zero and the FSM's clock high
+while in reset, as phase_select holds PH, so no edge reached the
+asynchronous resets and the search returned code 0 with TRIM_DONE unknown.
+The runner and the FSM bench now start with RST_N high and pull it low
+once, as the tester does.
+
+9.2 FSM clock while TX_EN is low
+--------------------------------
+
+The first FSM bench kept PH running while TX_EN was low and expected a
+TRIM_EN edge in that state to be ignored. phase_select holds PH high
+while TX_EN is low, so the FSM sees the edge only when TX_EN rises, and it
+then searches. The bench now holds its FSM clock as phase_select does and
+checks that the search runs once TX_EN rises, and the datasheet states the
+rule that TRIM_EN must be low whenever TX_EN rises unless a search is wanted.
+
+9.3 Search bias of about one code
+---------------------------------
+
+At tt and 1.0 uH the search on the model stops at code 14 with 6.3 deg
+left, where code 15 would leave 0.3 deg. The PD decision sits about 5 deg
+from zero phase, because the sampling instant (t_sample less t_cmp) and the
+drive path's angle are not exactly compensated. The in-circuit search on
+the transistors stops at the same code (14, 7.7 deg measured), so the
+model reproduces the circuit rather than erring. The worst residual phase
+is 10.05 deg (ff_cold, 0.9 uH), inside the 12 deg limit. Centring the
+decision with XRCMP would win about 4 deg of margin and was not attempted.
+
+9.4 Model power against the transistors
+---------------------------------------
+
+With one PRBS pattern of 10 symbols at the code chosen on the model, the
+model read 2.1 to 5.0 % above the transistors' average power (826 against
+800 uW at tt, 1026 against 978 uW at ff_cold), while the coil current
+agreed within 1.5 % and the phase at a given code within 1.4 deg. The
+harmonics take 293 uW of the model's power at tt, the logic 73 uW and the
+static part 8 uW. The source of the excess was not traced.
+
+9.5 CPU of the trim bench
+-------------------------
+
+The trim bench searched on the transistors in 5.5 us of simulated time and
+took 106 to 214 s of CPU a run in the previous CI (1755 s for its 12 runs).
+It now runs the block simulations (about 30 s), the search on the model
+(under 2 s) and 1.7 us of transistors at the chosen code from the operating
+point (about 35 to 50 s). The 12 runs took 918 s of CPU side by side on 8
+cores, about 77 s a run, and met the row at every corner and coil. The
+apply run needs 1.7 us because a tuned tank reaches the 1 % settle check
+only after about 1.5 us from rest. The model bench takes about 140 to 190 s
+a run, most of it 4.9 us of transistors with 10 PRBS symbols.

@@ -34,14 +34,14 @@ The table gives the failing case, its severity, the fix and the covering run.
      - trim bench at three L1 and link bench in-circuit trim, at every
        corner; make target link-late with the divide-by-2 flop in its other
        phase (0 symbol errors at tt); FSM bench case with an alternating PD
-       (not built yet)
+       (built, met)
    * - A sign-only search stops 0 to 1 LSB to one side, and the drive path's
        resistive angle and the DRV duty were left out of the phase budget.
      - blocks residual phase
      - HALF unit off during the search and on after it. Fixed 0.36 ns on the
        sampling edge for the path angle. DRV duty held by design
-     - residual_phase rows (built, pending until met at every corner);
-       duty_cycle rows (built)
+     - residual_phase rows, code chosen on the model (met at every corner
+       and coil, 10.05 deg worst); duty_cycle rows (built)
    * - The fixed tank capacitance used the lossless value at 1.1 uH, so code
        0 still left the tank 13 to 15 degrees off.
      - blocks residual phase at 1.1 uH
@@ -70,8 +70,8 @@ The table gives the failing case, its severity, the fix and the covering run.
      - risks trim in use
      - 10 nF VMID bypass. The FSM starts only with TX_EN high, and TRIM_RANGE
        flags end codes
-     - FSM cases with TX_EN low and PD stuck, run in the co-simulation while
-       the FSM was built (the self-checking FSM bench is not built yet)
+     - FSM bench cases with TX_EN low and PD stuck high and low (built,
+       met)
    * - Turning a bank bit on kicks the tank by about 0.2 V.
      - risks tank overswing and the pad diodes
      - Bank gates ramp through 150 kOhm into about 0.5 pF
@@ -101,8 +101,9 @@ The table gives each case, what was done with it, and the covering run.
      - Static TRIM_SET[4:0] pins drive the bank, with HALF on, whenever
        TRIM_EN is low. TRIM_CODE stays the read-out
      - link bench, whose tester writes the read-out code to TRIM_SET before
-       transmitting (built); a case that resets, applies the stored code and
-       transmits (not built yet, listed as pending)
+       transmitting (built); the trim bench's transistor run, which resets,
+       applies the chosen code on TRIM_SET and transmits, and the FSM bench's
+       reset-and-apply case (both built, met)
    * - A C_D about 5 % lower meets both amplitude rows at the ends of the
        coil range.
      - risks the pad diodes at 1.1 uH
@@ -117,7 +118,7 @@ The table gives each case, what was done with it, and the covering run.
      - risks the pad diodes after power-up
      - TX_EN must stay low until 5 ms after VDD is stable, in every mode. The
        datasheet states it as an operating condition
-     - not simulated, listed as pending
+     - not simulated; the datasheet lists it among the known limits
 
 4. Review of the schematic
 ==========================

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .transistor_runs import prbs7
 from .waveform import InputError
 
 L1_STEPS = np.linspace(0.9e-6, 1.1e-6, 11)
@@ -17,18 +18,6 @@ SUPPLY_STEPS = np.linspace(1.62, 1.98, 7)
 PRBS_SYMBOLS = 1000
 PRBS_SEED = 0b1011010
 SETTLE_PERIODS = 16
-
-
-def prbs7(count, seed=PRBS_SEED):
-    """x^7 + x^6 + 1, the tester's sequence, first bit out of the top."""
-    if not 0 < seed < 128:
-        raise InputError("a PRBS7 seed is 1 to 127")
-    state = seed
-    bits = []
-    for _ in range(count):
-        bits.append((state >> 6) & 1)
-        state = ((state << 1) & 0x7F) | (((state >> 6) ^ (state >> 5)) & 1)
-    return bits
 
 
 def write_table(path, rows):
@@ -74,7 +63,7 @@ def code_table(vvp, folder, params, board):
 
 def long_prbs(vvp, folder, params, board, code):
     data = folder / "prbs.txt"
-    write_data(data, prbs7(PRBS_SYMBOLS))
+    write_data(data, prbs7(PRBS_SEED, PRBS_SYMBOLS))
     figures, _ = model.run(vvp, folder, params, "power", log_name="prbs.log", code=code,
                            data=data.name, settle=SETTLE_PERIODS, trace="prbs_trace.txt",
                            **board)
@@ -85,7 +74,7 @@ def long_prbs(vvp, folder, params, board, code):
 
 def supply_sweep(vvp, folder, params, board, code):
     data = folder / "prbs.txt"
-    write_data(data, prbs7(PRBS_SYMBOLS // 10))
+    write_data(data, prbs7(PRBS_SEED, PRBS_SYMBOLS // 10))
     rows = []
     for supply in SUPPLY_STEPS:
         figures, _ = model.run(vvp, folder, params, "power", log_name="supply.log", code=code,

@@ -10,7 +10,7 @@ import pytest
 
 from dockcoil import model
 from dockcoil.model_bench import percent_error
-from dockcoil.model_records import prbs7
+from dockcoil.transistor_runs import prbs7
 from dockcoil.waveform import InputError
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -96,7 +96,7 @@ def test_percent_error_both_orders():
 # ==========================================================================
 
 def test_prbs7_starts_with_seed_and_repeats():
-    bits = prbs7(254, seed=0b1011010)
+    bits = prbs7(0b1011010, 254)
     assert bits[:7] == [1, 0, 1, 1, 0, 1, 0]
     assert bits[7] == 1 ^ 0
     assert bits[:127] == bits[127:]
@@ -104,8 +104,8 @@ def test_prbs7_starts_with_seed_and_repeats():
 
 
 def test_prbs7_bad_seed():
-    with pytest.raises(InputError):
-        prbs7(10, seed=0)
+    with pytest.raises(ValueError):
+        prbs7(0, 10)
 
 
 # ==========================================================================

@@ -27,12 +27,12 @@ estimated wire loads, and the trim FSM runs as RTL in co-simulation.
 
 Every figure below comes from transient runs in ngspice with the board,
 package and pads of `spice/board.spice`. The macro's figures come from the
-one whole `.ci/run` recorded in section 6, on a clean clone: its `signoff
-run signoff/dock_coil.toml` ended SIGNOFF OPEN, with every transistor row
-met at every corner and the rows of the parts not built yet on the pending
-list. "Extracted" means that the output core is simulated from its layout,
-capacitance only, while the other blocks stay schematics with estimated wire
-loads. No model exists yet.
+one whole `.ci/run` recorded in section 6, on a clean clone, in which
+every row of the specification was met. "Extracted" means that the output
+core is simulated from its layout, capacitance only, while the other blocks
+stay schematics with estimated wire loads. The datasheet (`doc/datasheet.rst`)
+holds the same table with the margins, the model's long records and the
+plots.
 
 | Figure | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|
@@ -49,15 +49,21 @@ loads. No model exists yet.
 | DRV duty cycle, 10 mismatch samples | 50 +/- 1.5 % | 50.26 % | tt | extracted core | `.ci/run` (driver) |
 | Shortest DRV pulse at reversals | at least 24 ns (own row) | 24.76 ns | ss_cold | extracted core | `.ci/run` (driver) |
 | Bias start-up to 5 % | at most 1000 ns | 342 ns | ss_cold | extracted comparator | `.ci/run` (bias) |
-| Residual tank phase after trim | at most 12 deg | 10.0 deg | ff_cold, L1 0.9 uH | extracted core | `.ci/run` (trim) |
+| Residual tank phase, code chosen by the FSM on the model | at most 12 deg | 10.05 deg | ff_cold, L1 0.9 uH | model, then extracted core | `.ci/run` (trim) |
 | Output stage on-resistance (own row) | at most 50 Ohm | 44.9 Ohm | ss_cold | extracted | `.ci/run` (output_stage) |
 | Comparator offset, 10 mismatch samples (own row) | at most 10 mV | 4.65 mV | tt | extracted | `.ci/run` (zc_comparator) |
 | Smallest bank step, 10 mismatch samples (own row) | at least 0.4 pF | 0.639 pF | tt | extracted | `.ci/run` (cap_bank) |
-| Model against transistors on power | within 10 % | not built | | | |
+| Model against transistors on power | within 10 % | 4.96 % | ff_cold | model and extracted core | `.ci/run` (model) |
+| Failures of the self-checking FSM bench | 0 | 0 of 59 checks | tt block values | RTL on the model | `.ci/run` (fsm) |
+| Unknown FSM outputs after reset | 0 | 0 in 54 cases | every mode | RTL in Icarus | `.ci/run` (fsm_reset) |
+| FSM route and DRC violations | 0 | 0 | sky130_fd_sc_hd | routed FSM | `.ci/run` (fsm_flow) |
+| FSM setup and hold slack, 5 % derate | at least 0 ns | 3.244 ns and 0.156 ns | slow and fast | routed FSM | `.ci/run` (fsm_flow) |
 
-The in-circuit trim lands at codes 7 to 27 over the three coils and four
-corners (tt: 24, 15 and 8 for 0.9, 1.0 and 1.1 uH), at least four codes from
-either end. The output core is extracted in every figure above, so no row
+The in-circuit trim of the link bench lands at codes 7 to 27 over the
+three coils and four corners, at least four codes from either end. The FSM
+searching on the model chooses 7 to 25 (tt: 23, 14 and 7 for 0.9, 1.0 and
+1.1 uH), about one code below the model's best code, as the circuit's own
+search does (design notes, section 9.3). The output core is extracted in every figure above, so no row
 of the specification that asks for an extracted layout is judged on the
 schematic. TX_EN must stay low until 5 ms after VDD is stable, so that VMID
 has settled before the tank swings.
@@ -134,33 +140,43 @@ and `doc/layout_cap_bank.png`, made from the built GDS by `make layout-png`.
 
 ## 5. Sign-off time
 
-The whole `.ci/run` of section 6 took 851 s of wall time on 8 cores and
-5105 s of CPU. The macro's configuration took 687 s of it, with these runs
-(CPU of each run on 8 busy cores):
+The whole `.ci/run` of section 6 took 1303 s of wall time on 8 cores and
+5913 s of CPU. The macro's configuration took 697 s for its rows and 484 s
+for its three planted faults. The table gives each bench's runs, each run's
+span from its first file to its last on 8 busy cores (one ngspice or Icarus
+thread a run, so the span bounds its CPU), and its time-out.
 
-| Bench | Runs | CPU each | CPU in all | Time-out |
+| Bench | Runs | Each | In all | Time-out |
 |---|---|---|---|---|
-| link | 9 | 259 to 377 s | 2579 s | 30 min |
-| trim | 12 | 106 to 214 s | 1755 s | 30 min |
-| driver | 14 | 22 to 28 s | 340 s | 10 min |
-| bias | 4 | 5 to 6 s | 21 s | 10 min |
-| planted fault (driver at four corners) | 4 | | 34 s of wall time | |
+| link | 9 | 352 to 619 s | 3747 s | 30 min |
+| model | 4 | 138 to 207 s | 659 s | 30 min |
+| trim | 12 | 69 to 97 s | 961 s | 30 min |
+| driver | 14 | 23 to 33 s | 362 s | 10 min |
+| fsm_flow | 1 | 131 s | 131 s | 15 min |
+| fsm | 1 | 11 s | 11 s | 5 min |
+| bias | 4 | 4 to 6 s | 20 s | 10 min |
+| fsm_reset | 1 | 1 s | 1 s | 5 min |
 
-The three output core configurations took 220 s (cap_bank), 20 s
-(zc_comparator) and 3 s (output_stage) of CPU for their benches. Against the
-last landing, measured side by side, a link run now takes 0.37 to 0.41 of
-its CPU, a trim run 0.36 and a driver run 0.19 (design notes, section 5),
-so the macro's sign-off takes about 0.35 of its CPU before, with the core
-extracted.
+The trim bench now searches on the model and runs the transistors only at
+the chosen code, so a run takes about 77 s of CPU against 106 to 214 s
+when it searched on the transistors (design notes, section 9.5). The link
+runs took longer than in the previous landing (259 to 377 s) because more
+runs shared the cores; their simulated time and circuit are unchanged, and
+the longest stays within half its time-out.
 
 ## 6. Continuous integration
 
-`.ci/run` installs what it uses, builds the co-simulation models, the layout
-and the merged extraction, runs the tests of the measurement code, and then
-`signoff run` on each configuration in `signoff/`, and prints the pending
-list. Its recorded run, on a clean clone with an empty HOME, ended with
-SIGNOFF OPEN for dock_coil and SIGNOFF PASS for cap_bank, output_stage and
-zc_comparator, after 67 tests passed.
+`.ci/run` installs what it uses, checks for the machine's tools (ngspice,
+Icarus, Verilator, Magic, OpenROAD, Yosys, `$PDK_ROOT` and `$FLOW_HOME`),
+builds the co-simulation models, the layout and the merged extraction, runs
+the tests, then `signoff run` on each configuration in `signoff/`, and
+prints the pending list. Its recorded run, on a clean clone with an empty
+HOME, passed 177 tests and ended SIGNOFF PASS for every configuration, the
+macro's last: "SIGNOFF PASS dock_coil: 3 passed; not applicable: logic,
+liberty, arcs, reference, rebuilt, goals", with 19 of 19 rows and its three
+planted faults caught, and output_stage's layout fault caught in its own
+configuration. The pending list holds one listed miss, the tank swing at
+L1 1.1 uH and 1.98 V (section 2), which no CI row judges.
 
 ## 7. Use
 
@@ -180,6 +196,16 @@ Pass the tests of the measurement code:
 
     make test
 
+`make model-records` runs the model's long records (L1 in 11 steps with the
+trim at each, all 32 codes, 1000 PRBS symbols, the supply sweep) with the
+block values of `CORNER`, and `make plots` makes the datasheet's plots.
+The model runs on its own with any board value on its command line, for
+example (block values of the typical corner):
+
+    make rtl
+    python3 -c "from dockcoil import model; model.build('build/model/run')"
+    vvp -n build/model/run/model_run.vvp +params=model/params_tt.par +mode=trim +l1=1.05e-6 +cd=6.3e-12
+
 `make signoff` runs every bench at every corner, `make sweeps` runs the
 cases beyond CI (the ends of the coil range at every corner and the
 divide-by-2 flop's other start phase), and `make crossings` runs the corner
@@ -196,9 +222,11 @@ The files are grouped as follows.
 | `spice/` | one subcircuit a block, the analog top `coil_driver`, the trim logic's co-simulation wrapper, and the board |
 | `layout/` | one Magic script for each block of the output core |
 | `rtl/` | the trim FSM in SystemVerilog |
+| `model/` | the real-number model of driver and tank, its runner, and the typical block values that the FSM bench reads (generated by `make model/params_tt.par`) |
+| `flow/` | the FSM's OpenROAD flow settings, constraints and timing scripts |
 | `benches/` | ngspice testbenches, the tester sequence in SystemVerilog |
-| `dockcoil/` | measurement code that turns waveforms into figures, the finger merge of the extraction and the layout pictures |
+| `dockcoil/` | measurement code that turns waveforms into figures, the block simulations that set the model, the model, trim and logic benches, the model's records, the finger merge of the extraction, and the plots |
 | `tests/` | tests of the measurement code, with their inputs and the planted faults in `tests/cases/` |
 | `signoff/` | the sign-off configurations (the macro and each drawn block), the locked limits and the pending list |
 | `sweeps/` | the configuration of the corner crossings |
-| `doc/` | design review, design notes and layout pictures |
+| `doc/` | datasheet, design review, design notes, plots and layout pictures |
