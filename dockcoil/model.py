@@ -4,7 +4,6 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from . import logic
@@ -30,10 +29,9 @@ def build(folder, top="model_run", top_file=RUNNER):
     sources = [ROOT / name for name in MODEL_SOURCES + list(logic.FSM_SOURCES) + [top_file]]
     command = (["iverilog", "-g2012", "-Wall", *logic.HD_DEFINES, "-s", top, "-o", str(output)]
                + [str(path) for path in sources + logic.kit_models()])
-    result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_SECONDS)
-    (folder / f"{top}.build.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not output.is_file():
-        raise InputError(f"iverilog failed for {top}: {result.stderr.strip()[-2000:]}")
+    logic.run(command, folder, BUILD_SECONDS, log=folder / f"{top}.build.log")
+    if not output.is_file():
+        raise InputError(f"iverilog wrote no {output}")
     return output
 
 
@@ -71,13 +69,11 @@ def run(vvp, folder, params, mode, log_name=None, **values):
     """Runs one model mode; returns its figures and its printed text."""
     folder = Path(folder)
     arguments = ["vvp", "-n", str(vvp), f"+params={params}", f"+mode={mode}"] + plusargs(values)
-    result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder,
-                            timeout=RUN_SECONDS)
     log = folder / (log_name or f"model_{mode}.log")
-    log.write_text(" ".join(arguments) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+    output = logic.run(arguments, folder, RUN_SECONDS, log=log)
+    if "FATAL" in output:
         raise InputError(f"model run {mode} failed, see {log}")
-    return parse_figures(result.stdout), result.stdout
+    return parse_figures(output), output
 
 
 # ==========================================================================
