@@ -33,12 +33,19 @@ RDATA   data_s data   50
 .csparam f_carrier = {f_carrier}
 .csparam l_bond    = {l_bond}
 .csparam r_bond    = {r_bond}
+.csparam traps     = {traps}
 .csparam l3        = {l3}
 .csparam c3        = {c3}
 .csparam r3        = {r3}
 .csparam l5        = {l5}
 .csparam c5        = {c5}
 .csparam r5        = {r5}
+.csparam l7        = {l7}
+.csparam c7        = {c7}
+.csparam r7        = {r7}
+.csparam l9        = {l9}
+.csparam c9        = {c9}
+.csparam r9        = {r9}
 .csparam cd        = {cd}
 
 .tran 0.4n {t_stop} 0 0.4n
@@ -59,11 +66,18 @@ echo "vdd $&supply" > apply_run.par
 echo "f_carrier $&f_carrier" >> apply_run.par
 echo "l_bond $&l_bond" >> apply_run.par
 echo "r_bond $&r_bond" >> apply_run.par
+echo "traps $&traps" >> apply_run.par
 echo "l3 $&l3" >> apply_run.par
 echo "c3 $&c3" >> apply_run.par
 echo "r3 $&r3" >> apply_run.par
 echo "l5 $&l5" >> apply_run.par
 echo "c5 $&c5" >> apply_run.par
 echo "r5 $&r5" >> apply_run.par
+echo "l7 $&l7" >> apply_run.par
+echo "c7 $&c7" >> apply_run.par
+echo "r7 $&r7" >> apply_run.par
+echo "l9 $&l9" >> apply_run.par
+echo "c9 $&c9" >> apply_run.par
+echo "r9 $&r9" >> apply_run.par
 echo "cd $&cd" >> apply_run.par
 .endc

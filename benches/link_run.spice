@@ -12,6 +12,7 @@
 * named apart from the chip node vdd, whose saved vector would shadow it
 .csparam supply    = {vdd}
 .csparam f_carrier = {f_carrier}
+.csparam traps     = {traps}
 
 .tran 0.4n 10.5u 0 0.4n
 
@@ -58,4 +59,5 @@ wrdata link.dat tank drv icoil isup data carrier_win bpsk_win vdd_chip vss_chip
 echo "vdd $&supply" > link.par
 echo "f_carrier $&f_carrier" >> link.par
 echo "symbol_s 400e-9" >> link.par
+echo "traps $&traps" >> link.par
 .endc

@@ -11,7 +11,7 @@
 module tester #(
     parameter bit       DRIVER     = 1'b0,
     parameter bit [4:0] DRIVER_SET = 5'd11,
-    parameter bit [6:0] PRBS_SEED  = 7'b1011010,
+    parameter bit [6:0] PRBS_SEED  = 7'b1110110,
     parameter int       RESET_EDGES = 4
 ) (
     input  logic       clk40,
@@ -70,7 +70,8 @@ module tester #(
     // Next symbol
     // ----------------------------------------------------------------------
 
-    // The driver variant reverses at every symbol; the link sends PRBS7.
+    // The driver variant reverses at every symbol. The link sends PRBS7 from
+    // a seed that reverses at 6 of its 12 symbols, as random data does.
     logic       next_data;
     logic [6:0] next_prbs;
 

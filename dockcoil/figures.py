@@ -1,5 +1,5 @@
 # ==========================================================================
-# figures.py    Link, driver and trim figures from records
+# figures.py    Link and driver figures, board path impedance
 # ==========================================================================
 
 import math
@@ -13,20 +13,20 @@ STEADY_PERIODS    = 10
 SYMBOL_PERIODS    = 4
 ENVELOPE_STEP     = 1e-9
 RECOVERY_SHARE    = 0.8
+HARMONICS         = (3, 5, 7, 9)
 DUTY_SKIP_PERIODS = 2
-TRIM_DELAY        = 300e-9
 TRIM_PERIODS      = 10
 
 LINK_COLUMNS   = ("tank", "drv", "icoil", "isup", "data", "carrier_win", "bpsk_win",
                   "vdd_chip", "vss_chip", "clamp_vss_tank", "clamp_vdd_tank",
                   "clamp_vss_drv", "clamp_vdd_drv")
-LINK_PARAMS    = ("vdd", "f_carrier", "symbol_s")
+LINK_PARAMS    = ("vdd", "f_carrier", "symbol_s", "traps")
 DRIVER_COLUMNS = ("drv", "data", "carrier_win", "bpsk_win")
 DRIVER_PARAMS  = ("vdd", "f_carrier")
-CODE_BITS      = 5
-TRIM_COLUMNS   = ("tank", "drv", "done") + tuple(f"code{bit}" for bit in range(CODE_BITS))
-TRIM_PARAMS    = ("vdd", "f_carrier", "l_bond", "r_bond", "l3", "c3", "r3",
-                  "l5", "c5", "r5", "cd")
+TRAP_HARMONICS = (3, 5, 7, 9)
+PATH_PARAMS    = (("vdd", "f_carrier", "l_bond", "r_bond", "traps")
+                  + tuple(f"{part}{harmonic}" for harmonic in TRAP_HARMONICS for part in "lcr")
+                  + ("cd",))
 
 
 def wrap_degrees(angle):
@@ -89,11 +89,12 @@ def link_figures(record, params):
     # Amplitude and harmonic
     steady_start = last_periods(carrier, period, STEADY_PERIODS, "carrier")
     c1 = coil.coefficient(1, steady_start, STEADY_PERIODS)
-    c3 = coil.coefficient(3, steady_start, STEADY_PERIODS)
     if abs(c1) == 0:
         raise InputError("coil current has no fundamental")
     figures["coil_pp_ma"] = 2 * abs(c1) * 1e3
-    figures["h3_dbc"] = 20 * math.log10(max(abs(c3), 1e-300) / abs(c1))
+    for harmonic in HARMONICS:
+        ck = coil.coefficient(harmonic, steady_start, STEADY_PERIODS)
+        figures[f"h{harmonic}_dbc"] = 20 * math.log10(max(abs(ck), 1e-300) / abs(c1))
 
     # Overswing against the chip's own rails, which the pad clamps see
     tank = record["tank"]
@@ -102,6 +103,15 @@ def link_figures(record, params):
     figures["tank_beyond_rail_v"] = float(max(np.max(above), np.max(below)))
     figures["vdd_bounce_v"] = float(np.max(np.abs(record["vdd_chip"] - vdd)))
     figures["vss_bounce_v"] = float(np.max(np.abs(record["vss_chip"])))
+
+    # DRV edge step on the tank and chip VDD dip, steady carrier
+    steady = (record.time >= steady_start) & (record.time <= carrier[1])
+    tank_spectrum = Spectrum(record.time, tank, params["f_carrier"])
+    fit = (tank_spectrum.mean(steady_start, STEADY_PERIODS)
+           + np.real(tank_spectrum.coefficient(1, steady_start, STEADY_PERIODS)
+                     * np.exp(2j * math.pi * params["f_carrier"] * record.time[steady])))
+    figures["tank_edge_step_v"] = float(np.max(np.abs(tank[steady] - fit)))
+    figures["vdd_dip_v"] = float(np.max(vdd - record["vdd_chip"][steady]))
 
     # Clamp conduction, worst cycle of each pad, each clamp over the cycles
     # of its own junction voltage
@@ -155,6 +165,8 @@ def link_figures(record, params):
     power = supply.mean(bpsk[0], periods)
     figures["power_uw"] = power * 1e6
     figures["energy_nj"] = power * symbol * 1e9
+    figures["carrier_power_uw"] = supply.mean(steady_start, STEADY_PERIODS) * 1e6
+    figures["traps"] = int(params["traps"])
     return figures
 
 
@@ -190,7 +202,7 @@ def driver_figures(record, params):
 
 
 # ==========================================================================
-# Trim
+# Board path
 # ==========================================================================
 
 def trap_impedance(omega, inductance, capacitance, resistance):
@@ -200,36 +212,13 @@ def trap_impedance(omega, inductance, capacitance, resistance):
 
 
 def path_impedance(params):
+    """Bond wire, the first `traps` traps of the chain and C_D at the carrier."""
+    traps = params["traps"]
+    if traps != int(traps) or not 0 <= traps <= len(TRAP_HARMONICS):
+        raise InputError(f"traps is {traps:g}, not a whole number from 0 to {len(TRAP_HARMONICS)}")
     omega = 2 * math.pi * params["f_carrier"]
-    return (params["r_bond"] + 1j * omega * params["l_bond"]
-            + trap_impedance(omega, params["l3"], params["c3"], params["r3"])
-            + trap_impedance(omega, params["l5"], params["c5"], params["r5"])
-            + 1 / (1j * omega * params["cd"]))
-
-
-def trim_figures(record, params):
-    level = params["vdd"] / 2
-    frequency = params["f_carrier"]
-    period = 1.0 / frequency
-
-    # Window after done
-    times, sense = crossings(record.time, record["done"], level)
-    rising = times[sense > 0]
-    if rising.size == 0:
-        raise InputError("done never rises")
-    start = rising[0] + TRIM_DELAY
-    if start + TRIM_PERIODS * period > record.stop:
-        raise InputError("record ends before the trim window closes")
-
-    # Tank against the Norton current
-    tank = Spectrum(record.time, record["tank"], frequency).coefficient(1, start, TRIM_PERIODS)
-    drive = Spectrum(record.time, record["drv"], frequency).coefficient(1, start, TRIM_PERIODS)
-    norton = drive / path_impedance(params)
-    if abs(tank) == 0 or abs(norton) == 0:
-        raise InputError("tank or DRV has no fundamental in the trim window")
-    signed = wrap_degrees(math.degrees(np.angle(tank) - np.angle(norton)))
-
-    # Code at the end of the record
-    code = sum(1 << bit for bit in range(CODE_BITS)
-               if record[f"code{bit}"][-1] > level)
-    return {"phase_signed_deg": signed, "phase_deg": abs(signed), "code": code}
+    impedance = params["r_bond"] + 1j * omega * params["l_bond"] + 1 / (1j * omega * params["cd"])
+    for harmonic in TRAP_HARMONICS[:int(traps)]:
+        impedance += trap_impedance(omega, params[f"l{harmonic}"], params[f"c{harmonic}"],
+                                    params[f"r{harmonic}"])
+    return impedance

@@ -83,8 +83,12 @@ def run(vvp, folder, params, mode, log_name=None, **values):
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # board values that the model takes, as board.spice names them
-BOARD_VALUES = ("f_carrier", "l1", "q_coil", "c_tank", "l3", "c3", "l5", "c5", "cd",
-                "l_bond", "r_bond", "c_board", "c_vmid")
+BOARD_VALUES = ("f_carrier", "l1", "q_coil", "c_tank", "traps",
+                "l3", "c3", "q3", "l5", "c5", "q5", "l7", "c7", "q7", "l9", "c9", "q9",
+                "cd", "l_bond", "r_bond", "c_board", "c_vmid")
+
+# board values that count parts, given to the model as integers
+COUNTS = ("traps",)
 
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
 NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
@@ -98,13 +102,25 @@ def spice_number(text):
     return float(match.group(1)) * scale
 
 
+def board_value(name, text):
+    """One board value from its SPICE text; a count must be a whole number."""
+    value = spice_number(text)
+    if name not in COUNTS:
+        return value
+    if not value.is_integer():
+        raise InputError(f"{name} = {text} is not a whole number")
+    return int(value)
+
+
 def board_values(path=ROOT / "spice/board.spice"):
     """The model's board values, read from the benches' own board."""
     values = {}
     for line in Path(path).read_text().splitlines():
         match = PARAM.match(line.strip())
         if match and match.group(1) in BOARD_VALUES:
-            values[match.group(1)] = spice_number(match.group(2))
+            if match.group(1) in values:
+                raise InputError(f"{path}: {match.group(1)} is given twice")
+            values[match.group(1)] = board_value(match.group(1), match.group(2))
     missing = [name for name in BOARD_VALUES if name not in values]
     if missing:
         raise InputError(f"{path}: no value for {', '.join(missing)}")

@@ -11,9 +11,6 @@ from . import characterise, model, transistor_runs
 from .post import format_value
 from .waveform import InputError
 
-SYMBOLS = 10
-SEED = 7
-
 
 def corner_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -28,7 +25,7 @@ def board_at_corner():
     for name in values:
         given = os.environ.get(f"SIGNOFF_{name.upper()}")
         if given:
-            values[name] = model.spice_number(given)
+            values[name] = model.board_value(name, given)
     return values
 
 
@@ -61,7 +58,7 @@ def model_bench(folder):
     vvp, trim = model_trim(folder, params, board)
     code = int(trim["code"])
 
-    transistors = transistor_runs.power_run(folder / "transistors", code, SYMBOLS, SEED)
+    transistors = transistor_runs.power_run(folder / "transistors", code)
     data = folder / "model" / "data.txt"
     data.write_text("".join(f"{bit}\n" for bit in transistors["bits"]))
     settle = transistors["settle_periods"]

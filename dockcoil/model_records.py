@@ -32,6 +32,17 @@ def write_data(path, bits):
     path.write_text("".join(f"{bit}\n" for bit in bits))
 
 
+def board_with(changes):
+    """board.spice's values with NAME=VALUE changes in place of its own."""
+    board = model.board_values()
+    for change in changes:
+        name, _, text = change.partition("=")
+        if name not in board or not text:
+            raise InputError(f"--at {change} is not NAME=VALUE with a board value's name")
+        board[name] = model.board_value(name, text)
+    return board
+
+
 # ==========================================================================
 # Records
 # ==========================================================================
@@ -94,12 +105,16 @@ def main(argv=None):
     parser.add_argument("record", choices=RECORDS + ("all",))
     parser.add_argument("params", type=Path)
     parser.add_argument("out", type=Path)
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="board value in place of board.spice's, for example traps=2")
     arguments = parser.parse_args(argv)
     try:
         out = arguments.out
         out.mkdir(parents=True, exist_ok=True)
         params = arguments.params.resolve()
-        board = model.board_values()
+        board = board_with(arguments.at)
+        (out / "board.txt").write_text("".join(f"{name} {value:.9g}\n"
+                                               for name, value in board.items()))
         vvp = model.build(out)
         trim, _ = model.run(vvp, out, params, "trim", log_name="trim.log",
                             trace="trim_trace.txt", **board)

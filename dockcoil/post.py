@@ -13,7 +13,6 @@ from .waveform import InputError, read_params, read_record
 BENCHES = {
     "link":   (figures.LINK_COLUMNS,   figures.LINK_PARAMS,   figures.link_figures),
     "driver": (figures.DRIVER_COLUMNS, figures.DRIVER_PARAMS, figures.driver_figures),
-    "trim":   (figures.TRIM_COLUMNS,   figures.TRIM_PARAMS,   figures.trim_figures),
 }
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .characterise import run_deck, write_deck
-from .figures import STEADY_PERIODS, TRIM_PARAMS, TRIM_PERIODS, path_impedance, wrap_degrees
+from .figures import PATH_PARAMS, STEADY_PERIODS, TRIM_PERIODS, path_impedance, wrap_degrees
 from .waveform import EDGE_SLACK, InputError, Spectrum, read_params, read_record, whole_periods
 
 # --------------------------------------------------------------------------
@@ -26,7 +26,6 @@ EDGE          = 0.3e-9
 RESET_EDGES   = 4
 SETTLE_EDGES  = 32
 SYMBOL_EDGES  = 16
-PRBS_SEED     = 0b1011010
 CODE_BITS     = 5
 SETTLED_SHARE = 0.01
 
@@ -35,6 +34,12 @@ SETTLED_SHARE = 0.01
 # windows needs about 1.5 us, and a detuned tank overshoots on the way. The
 # run is 1.7 us long to leave margin.
 APPLY_STOP    = 1.7e-6
+
+# Power is taken on random data's statistics. From seed 1110110 the PRBS7
+# reverses at 6 of 12 symbol starts, the first counted from the carrier's
+# phase, in runs of one to three equal symbols. The link's tester uses it too.
+PATTERN_SEED    = 0b1110110
+PATTERN_SYMBOLS = 12
 
 MODEL_COLUMNS = ("isup", "icoil", "data")
 APPLY_COLUMNS = ("tank", "drv", "icoil")
@@ -171,7 +176,7 @@ def power_figures(folder, bits, bpsk_start, stop):
             "coil_pp_ma": coil_pp_ma(record, frequency, bpsk_start)}
 
 
-def power_run(folder, code, symbols=10, seed=PRBS_SEED):
+def power_run(folder, code, symbols=PATTERN_SYMBOLS, seed=PATTERN_SEED):
     if symbols < 1:
         raise ValueError("power run needs at least one symbol")
     bits = prbs7(seed, symbols)
@@ -191,7 +196,7 @@ def apply_figures(folder, stop):
     """Figures of a finished apply run from the files in folder."""
     folder = Path(folder)
     record = read_record(folder / "apply_run.dat", APPLY_COLUMNS)
-    params = read_params(folder / "apply_run.par", TRIM_PARAMS)
+    params = read_params(folder / "apply_run.par", PATH_PARAMS)
     if record.stop < stop * (1 - 1e-6):
         raise InputError(f"apply_run record stops at {record.stop:.4g} s of {stop:.4g} s")
     frequency = params["f_carrier"]

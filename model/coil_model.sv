@@ -24,12 +24,20 @@ module coil_model
     real l1        = 1.0e-6;
     real q_coil    = 8.0;
     real c_tank    = 39.0e-12;
+    integer traps  = 4;
     real l3        = 470.0e-9;
     real c3        = 15.0e-12;
+    real q3        = 30.0;
     real l5        = 470.0e-9;
     real c5        = 5.39e-12;
-    real q_trap    = 30.0;
-    real cd        = 6.2e-12;
+    real q5        = 30.0;
+    real l7        = 470.0e-9;
+    real c7        = 2.75e-12;
+    real q7        = 30.0;
+    real l9        = 470.0e-9;
+    real c9        = 1.66e-12;
+    real q9        = 30.0;
+    real cd        = 5.8e-12;
     real l_bond    = 1.0e-9;
     real r_bond    = 0.05;
     real c_board   = 1.0e-12;
@@ -123,10 +131,26 @@ module coil_model
         $fclose(fd);
     endtask
 
+    // Plusargs are read as text and scanned again, because Icarus takes an
+    // empty or garbled number as 0 or x with only a warning.
     task automatic override(input string name, inout real value);
-        real given;
-        if ($value$plusargs({name, "=%g"}, given))
-            value = given;
+        string given, rest;
+        real   number;
+        if ($value$plusargs({name, "=%s"}, given)) begin
+            if ($sscanf(given, "%g%s", number, rest) != 1)
+                $fatal(1, "model: +%0s=%0s is not a number", name, given);
+            value = number;
+        end
+    endtask
+
+    task automatic override_count(input string name, inout integer value);
+        string  given, rest;
+        integer number;
+        if ($value$plusargs({name, "=%s"}, given)) begin
+            if ($sscanf(given, "%d%s", number, rest) != 1)
+                $fatal(1, "model: +%0s=%0s is not a whole number", name, given);
+            value = number;
+        end
     endtask
 
     initial begin
@@ -169,18 +193,28 @@ module coil_model
         override("l1",        l1);
         override("q_coil",    q_coil);
         override("c_tank",    c_tank);
+        override_count("traps", traps);
         override("l3",        l3);
         override("c3",        c3);
+        override("q3",        q3);
         override("l5",        l5);
         override("c5",        c5);
-        override("q_trap",    q_trap);
+        override("q5",        q5);
+        override("l7",        l7);
+        override("c7",        c7);
+        override("q7",        q7);
+        override("l9",        l9);
+        override("c9",        c9);
+        override("q9",        q9);
         override("cd",        cd);
         override("l_bond",    l_bond);
         override("r_bond",    r_bond);
         override("c_board",   c_board);
         override("c_vmid",    c_vmid);
         override("vdd",       vdd);
-        void'($value$plusargs("harmonics=%d", harmonics));
+        override_count("harmonics", harmonics);
+        if (traps < 0 || traps > 4)
+            $fatal(1, "model: traps is %0d, not 0 to 4", traps);
     end
 
     // ----------------------------------------------------------------------
@@ -226,11 +260,21 @@ module coil_model
         return 2.0 * PI * f_carrier * l1 / q_coil;
     endfunction
 
-    // Q of each trap inductor is taken at its own trap frequency.
+    // Q of each trap inductor is taken at the trap's own resonance.
     function automatic complex_t trap(input complex_t s, input real l, input real c,
-                                      input real harmonic);
-        return cpar(inductor(s, l, 2.0 * PI * harmonic * f_carrier * l / q_trap),
-                    capacitor(s, c));
+                                      input real q);
+        return cpar(inductor(s, l, $sqrt(l / c) / q), capacitor(s, c));
+    endfunction
+
+    // First traps of the chain 3, 5, 7, 9, in series with nothing between
+    function automatic complex_t trap_chain(input complex_t s);
+        complex_t z;
+        z = cx(0.0, 0.0);
+        if (traps > 0) z = cadd(z, trap(s, l3, c3, q3));
+        if (traps > 1) z = cadd(z, trap(s, l5, c5, q5));
+        if (traps > 2) z = cadd(z, trap(s, l7, c7, q7));
+        if (traps > 3) z = cadd(z, trap(s, l9, c9, q9));
+        return z;
     endfunction
 
     function automatic complex_t z_bond(input complex_t s);
@@ -248,16 +292,14 @@ module coil_model
         m = cascade(m, shunt(cscale(s, c_drv_ext)));
         m = cascade(m, series(z_bond(s)));
         m = cascade(m, shunt(cscale(s, c_board)));
-        m = cascade(m, series(trap(s, l3, c3, 3.0)));
-        m = cascade(m, series(trap(s, l5, c5, 5.0)));
+        m = cascade(m, series(trap_chain(s)));
         m = cascade(m, series(capacitor(s, cd)));
         return m;
     endfunction
 
     // Board path alone, as the trim bench divides V_DRV by it
     function automatic complex_t z_path(input complex_t s);
-        return cadd(cadd(z_bond(s), trap(s, l3, c3, 3.0)),
-                    cadd(trap(s, l5, c5, 5.0), capacitor(s, cd)));
+        return cadd(cadd(z_bond(s), trap_chain(s)), capacitor(s, cd));
     endfunction
 
     function automatic real bank_capacitance(input logic [4:0] code, input logic half_on);

@@ -149,6 +149,7 @@ module model_run;
         figure("coil_pp_ma", carrier_pp);
         figure("tank_v", carrier_tank);
         figure("vdd", tank.vdd);
+        figure("traps", tank.traps);
         figure("h3_dbc", tank.h3_dbc);
         steady_figures(trim_set, 1'b1);
     endtask
@@ -225,6 +226,7 @@ module model_run;
         figure("coil_pp_ma", tank.coil_pp_ma);
         figure("tank_v", tank.tank_amplitude);
         figure("vdd", tank.vdd);
+        figure("traps", tank.traps);
         steady_figures(code, 1'b1);
         trim_en = 1'b0;
     endtask

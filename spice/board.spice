@@ -13,13 +13,20 @@
 .param q_coil    = 8
 .param rs_coil   = {2*3.14159265*f_carrier*l1/q_coil}
 .param c_tank    = 39p
+.param traps     = 4
 .param l3        = 470n
 .param c3        = 15.0p
-.param r3        = {2*3.14159265*60e6*l3/30}
+.param q3        = 30
 .param l5        = 470n
 .param c5        = 5.39p
-.param r5        = {2*3.14159265*100e6*l5/30}
-.param cd        = 6.2p
+.param q5        = 30
+.param l7        = 470n
+.param c7        = 2.75p
+.param q7        = 30
+.param l9        = 470n
+.param c9        = 1.66p
+.param q9        = 30
+.param cd        = 5.8p
 .param l_bond    = 1n
 .param r_bond    = 0.05
 .param c_pad     = 1p
@@ -66,15 +73,34 @@ RTANK   tank_w   tank_b   {r_bond}
 * --------------------------------------------------------------------------
 * Harmonic traps and drive capacitor
 * --------------------------------------------------------------------------
-* Q 30 of each trap inductor is its series resistance at the trap frequency.
+* Each trap inductor's Q is its series resistance at the trap's own
+* resonance, sqrt(L/C)/Q. C9 includes the inductor's own capacitance. The
+* first traps of the chain are fitted and the rest are bridged by zero-ohm
+* links, an open link being 1 TOhm. The two-trap board is traps = 2 with
+* cd = 6.2p.
+.param r3        = {sqrt(l3/c3)/q3}
+.param r5        = {sqrt(l5/c5)/q5}
+.param r7        = {sqrt(l7/c7)/q7}
+.param r9        = {sqrt(l9/c9)/q9}
+
 CBDRV   drv_b    0        {c_board}
 L3      drv_b    t3_l     {l3}
 R3      t3_l     t3       {r3}
 C3      drv_b    t3       {c3}
+RJ3     drv_b    t3       {traps < 1 ? 1e-3 : 1e12}
 L5      t3       t5_l     {l5}
 R5      t5_l     t5       {r5}
 C5      t3       t5       {c5}
-CD      t5       tank_b   {cd}
+RJ5     t3       t5       {traps < 2 ? 1e-3 : 1e12}
+L7      t5       t7_l     {l7}
+R7      t7_l     t7       {r7}
+C7      t5       t7       {c7}
+RJ7     t5       t7       {traps < 3 ? 1e-3 : 1e12}
+L9      t7       t9_l     {l9}
+R9      t9_l     t9       {r9}
+C9      t7       t9       {c9}
+RJ9     t7       t9       {traps < 4 ? 1e-3 : 1e12}
+CD      t9       tank_b   {cd}
 
 * --------------------------------------------------------------------------
 * Coil tank

@@ -22,11 +22,15 @@ SYMBOL    = 400e-9
 AMPLITUDE = 8e-3
 PHASE     = 0.7
 H3_DBC    = -58.0
+H5_DBC    = -62.0
+H7_DBC    = -66.5
+H9_DBC    = -71.0
 EDGE      = 0.3e-9
 CARRIER   = (0.1e-6, 1.1e-6)
 DATA_LAG  = 5e-9
 I_BPSK    = 400e-6
 I_OTHER   = 1e-3
+I_EARLY   = 2.5e-3
 VDD_BUMP  = 0.04
 VSS_BUMP  = -0.03
 C_CLAMP   = 5e-15
@@ -95,7 +99,8 @@ def expected_recovery(piece):
 
 
 def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0.05),
-               tail=60e-9, bpsk_marker=True, coil_lead=0.0, clamp_pulses=None):
+               tail=60e-9, bpsk_marker=True, coil_lead=0.0, clamp_pulses=None,
+               spike_times=(0.3e-6, 0.7e-6), tank_steps=(), vdd_dips=()):
     coil_bits = bits if coil_bits is None else coil_bits
     start = CARRIER[1]
     bpsk_stop = start + len(bits) * SYMBOL + 10e-9
@@ -112,30 +117,36 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
     carrier_knots = ramp_knots(list(CARRIER), 0.0, VDD, 0.0, stop)
     bpsk_edges = [start, bpsk_stop] if bpsk_marker else []
     bpsk_knots = ramp_knots(bpsk_edges, 0.0, VDD, 0.0, stop)
-    top_time, bottom_time = 0.3e-6, 0.7e-6
+    top_time, bottom_time = spike_times
     clamp_pulses = clamp_pulses or {}
     pulse_knots = [when + offset for when, _ in clamp_pulses.values() for offset in (-1e-9, 0, 1e-9)]
     time = np.unique(np.concatenate((time, data_knots[0], carrier_knots[0], bpsk_knots[0],
-                                     [top_time, bottom_time, stop], pulse_knots)))
+                                     [top_time, bottom_time, stop], pulse_knots,
+                                     [when for when, _ in (*tank_steps, *vdd_dips)])))
 
     # Coil current, smaller early in the carrier window
     pieces = amplitude_pieces(coil_bits, taus, start, coil_lead)
     signed = signed_amplitude(time, pieces)
     signed[time < 0.5e-6] *= 0.5
-    icoil = (signed * np.sin(OMEGA * time + PHASE)
-             + AMPLITUDE * 10 ** (H3_DBC / 20) * np.sin(3 * OMEGA * time - 1.1))
+    icoil = signed * np.sin(OMEGA * time + PHASE)
+    for harmonic, level in ((3, H3_DBC), (5, H5_DBC), (7, H7_DBC), (9, H9_DBC)):
+        icoil += AMPLITUDE * 10 ** (level / 20) * np.sin(harmonic * OMEGA * time - 1.1 * harmonic)
 
     # Tank with one spike above and one below the rails
     tank = 0.9 + 0.5 * np.sin(OMEGA * time)
     for when, peak in ((top_time, VDD + tank_peaks[0]), (bottom_time, -tank_peaks[1])):
         base = 0.9 + 0.5 * math.sin(OMEGA * when)
         tank += np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, peak - base, 0.0])
+    for when, height in tank_steps:
+        tank += np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, height, 0.0])
 
     # Chip rails bounce with the spikes
     def bump(when, height):
         return np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, height, 0.0])
 
     vdd_chip = VDD + bump(top_time, VDD_BUMP)
+    for when, depth in vdd_dips:
+        vdd_chip -= bump(when, depth)
     vss_chip = bump(bottom_time, VSS_BUMP)
 
     # Clamp currents, displacement of a small junction plus conduction pulses
@@ -147,9 +158,12 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
         clamps[name] = clamps[name] + np.interp(time, [when - 1e-9, when, when + 1e-9],
                                                 [0.0, charge / 1e-9, 0.0])
 
-    # Supply current, its own level in the BPSK window
+    # Supply current, its own level in the BPSK window and another before
+    # the carrier's steady periods
     inside = (time >= start) & (time <= bpsk_stop)
-    isup = np.where(inside, I_BPSK, I_OTHER) + 0.5e-3 * np.sin(OMEGA * time) + 0.2e-3 * np.sin(2 * OMEGA * time + 1)
+    early = time < CARRIER[1] - 12 / FREQUENCY
+    isup = np.where(inside, I_BPSK, np.where(early, I_EARLY, I_OTHER))
+    isup = isup + 0.5e-3 * np.sin(OMEGA * time) + 0.2e-3 * np.sin(2 * OMEGA * time + 1)
 
     columns = {
         "tank": tank,
@@ -164,7 +178,7 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
         **clamps,
     }
     write(folder / "link.dat", time, columns)
-    (folder / "link.par").write_text(f"vdd {VDD}\nf_carrier {FREQUENCY:g}\nsymbol_s {SYMBOL:g}\n")
+    (folder / "link.par").write_text(f"vdd {VDD}\nf_carrier {FREQUENCY:g}\nsymbol_s {SYMBOL:g}\ntraps 4\n")
     return pieces
 
 
@@ -183,8 +197,12 @@ def test_amplitude_harmonic_power(tmp_path):
     figures = evaluate("link", tmp_path)
     assert figures["coil_pp_ma"] == pytest.approx(2 * AMPLITUDE * 1e3, rel=1e-3)
     assert figures["h3_dbc"] == pytest.approx(H3_DBC, abs=0.05)
+    assert figures["h5_dbc"] == pytest.approx(H5_DBC, abs=0.05)
+    assert figures["h7_dbc"] == pytest.approx(H7_DBC, abs=0.05)
+    assert figures["h9_dbc"] == pytest.approx(H9_DBC, abs=0.05)
     assert figures["power_uw"] == pytest.approx(VDD * I_BPSK * 1e6, rel=1e-4)
     assert figures["energy_nj"] == pytest.approx(VDD * I_BPSK * SYMBOL * 1e9, rel=1e-4)
+    assert figures["carrier_power_uw"] == pytest.approx(VDD * I_OTHER * 1e6, rel=1e-4)
     assert figures["symbols"] == 6
     assert figures["symbol_errors"] == 0
     assert figures["reversals"] == 4
@@ -200,6 +218,19 @@ def test_tank_beyond_rail(tmp_path, peaks):
     assert figures["tank_beyond_rail_v"] == pytest.approx(expected, abs=1e-6)
     assert figures["vdd_bounce_v"] == pytest.approx(VDD_BUMP, abs=1e-9)
     assert figures["vss_bounce_v"] == pytest.approx(-VSS_BUMP, abs=1e-9)
+
+
+@pytest.mark.parametrize("heights", [(0.014, -0.02), (0.02, -0.014)])
+def test_edge_step_and_vdd_dip(tmp_path, heights):
+    # Spikes and the 40 mV VDD rise lie before the steady carrier, so only the
+    # steps and dips inside its last 10 periods count.
+    build_link(tmp_path, [0, 1, 0], spike_times=(0.3e-6, 0.45e-6),
+               tank_steps=((0.8e-6, heights[0]), (0.9e-6, heights[1])),
+               vdd_dips=((0.85e-6, 0.017), (1.0e-6, 0.01)))
+    figures = evaluate("link", tmp_path)
+    assert figures["tank_edge_step_v"] == pytest.approx(0.02, abs=5e-4)
+    assert figures["vdd_dip_v"] == pytest.approx(0.017, abs=1e-6)
+    assert figures["vdd_bounce_v"] == pytest.approx(VDD_BUMP, abs=1e-9)
 
 
 @pytest.mark.parametrize("charges", [(1e-12, 2e-12), (2e-12, 1e-12)])
@@ -294,10 +325,11 @@ def test_cli_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["coil_pp_ma", "h3_dbc", "tank_beyond_rail_v", "vdd_bounce_v",
-                     "vss_bounce_v", "clamp_tank_ua", "clamp_drv_ua", "envelope_ns",
+    assert names == ["coil_pp_ma", "h3_dbc", "h5_dbc", "h7_dbc", "h9_dbc",
+                     "tank_beyond_rail_v", "vdd_bounce_v", "vss_bounce_v",
+                     "tank_edge_step_v", "vdd_dip_v", "clamp_tank_ua", "clamp_drv_ua", "envelope_ns",
                      "envelope_unrecovered", "reversals", "symbol_errors", "symbols",
-                     "power_uw", "energy_nj"]
+                     "power_uw", "energy_nj", "carrier_power_uw", "traps"]
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
 
 

@@ -3,19 +3,36 @@
 # ==========================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dockcoil import model
-from dockcoil.model_bench import percent_error
+from dockcoil.model_bench import board_at_corner, percent_error
+from dockcoil.model_records import board_with
 from dockcoil.transistor_runs import prbs7
 from dockcoil.waveform import InputError
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 ROUND = CASES / "model_round.par"
+BOARD = ROOT / "spice" / "board.spice"
+
+TRAP_HARMONICS = (3, 5, 7, 9)
+
+# The detuned board moves every trap value, so one whose plusarg never
+# reaches the model shows against the phasor sum.
+BOARDS = {
+    "four":    {},
+    "two":     {"traps": 2, "cd": 6.2e-12},
+    "none":    {"traps": 0},
+    "detuned": {"l3": 430e-9, "c3": 16.5e-12, "q3": 20.0,
+                "l5": 510e-9, "c5": 5.0e-12,  "q5": 45.0,
+                "l7": 440e-9, "c7": 3.0e-12,  "q7": 12.0,
+                "l9": 500e-9, "c9": 1.9e-12,  "q9": 60.0},
+}
 
 
 def read_par(path):
@@ -57,7 +74,7 @@ def test_figures_garbled(line):
                                          ("0.05", 0.05), ("2meg", 2e6), ("3m", 3e-3),
                                          ("470n", 470e-9), ("15f", 15e-15)])
 def test_spice_number(text, value):
-    assert model.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert model.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "p39", "1.0x", "{l1}"])
@@ -73,14 +90,84 @@ def test_board_values_missing(tmp_path):
         model.board_values(board)
 
 
+def test_board_values_of_the_four_trap_board():
+    board = model.board_values()
+    assert board["traps"] == 4 and isinstance(board["traps"], int)
+    assert board["cd"] == pytest.approx(5.8e-12, rel=1e-9, abs=0)
+    assert [board[f"c{harmonic}"] for harmonic in TRAP_HARMONICS] == pytest.approx(
+        [15.0e-12, 5.39e-12, 2.75e-12, 1.66e-12], rel=1e-9, abs=0)
+    assert all(board[f"q{harmonic}"] == 30 for harmonic in TRAP_HARMONICS)
+    assert "r3" not in board
+
+
+@pytest.mark.parametrize("name, lines", [("q7", []),
+                                         ("traps", [".param traps = 2.5"]),
+                                         ("traps", [".param traps = {2+2}"]),
+                                         ("c9", [".param c9 = 1.66x"]),
+                                         ("cd", [".param cd = 5.8p", ".param cd = 6.2p"])])
+def test_board_values_garbled(tmp_path, name, lines):
+    text = BOARD.read_text()
+    card = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE)
+    assert len(card.findall(text)) == 1
+    board = tmp_path / "board.spice"
+    board.write_text(card.sub("\n".join(lines), text))
+    with pytest.raises(InputError):
+        model.board_values(board)
+
+
+@pytest.mark.parametrize("text, value", [("4", 4), ("2.0", 2), ("0", 0)])
+def test_trap_count_is_an_integer(text, value):
+    count = model.board_value("traps", text)
+    assert count == value and isinstance(count, int)
+    assert model.plusargs({"traps": count}) == [f"+traps={value}"]
+
+
+@pytest.mark.parametrize("text", ["2.5", "2p", "two"])
+def test_trap_count_garbled(text):
+    with pytest.raises(InputError):
+        model.board_value("traps", text)
+
+
+@pytest.fixture
+def corner_board(monkeypatch):
+    for name in model.BOARD_VALUES:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    return monkeypatch
+
+
+def test_board_at_corner_reads_overrides(corner_board):
+    corner_board.setenv("SIGNOFF_TRAPS", "2.0")
+    corner_board.setenv("SIGNOFF_CD", "6.2p")
+    corner_board.setenv("SIGNOFF_C7", "3p")
+    board = board_at_corner()
+    assert board["traps"] == 2 and isinstance(board["traps"], int)
+    assert board["cd"] == pytest.approx(6.2e-12, rel=1e-9, abs=0)
+    assert board["c7"] == pytest.approx(3e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name, text", [("traps", "2.5"), ("cd", "{cd}"), ("c7", "3x")])
+def test_board_at_corner_garbled(corner_board, name, text):
+    corner_board.setenv(f"SIGNOFF_{name.upper()}", text)
+    with pytest.raises(InputError):
+        board_at_corner()
+
+
+def test_records_board_changes():
+    board = board_with(["traps=2", "cd=6.2p"])
+    assert board["traps"] == 2 and board["cd"] == pytest.approx(6.2e-12, rel=1e-9, abs=0)
+    for change in (["trap=2"], ["traps"], ["traps=1.5"]):
+        with pytest.raises(InputError):
+            board_with(change)
+
+
 def test_model_defaults_match_board():
     text = (ROOT / "model/coil_model.sv").read_text()
     board = model.board_values()
     for name, value in board.items():
         line = next(line for line in text.splitlines()
-                    if line.strip().startswith(f"real {name} "))
+                    if line.strip().startswith((f"real {name} ", f"integer {name} ")))
         default = float(line.split("=")[1].strip(" ;"))
-        assert default == pytest.approx(value, rel=1e-9), name
+        assert default == pytest.approx(value, rel=1e-9, abs=0), name
 
 
 def test_percent_error_both_orders():
@@ -112,16 +199,21 @@ def test_prbs7_bad_seed():
 # Model against an independent phasor sum
 # ==========================================================================
 
-def network(values, board, code, half, frequency):
-    """Coil current and tank phase of the drive path and tank, in numpy."""
-    s = 2j * math.pi * frequency
-    omega = 2 * math.pi * board["f_carrier"]
-    ron = 0.5 * (values["ron_p"] + values["ron_n"])
-    r_coil = omega * board["l1"] / board["q_coil"]
+def trap_chain(board, s):
+    """The first board["traps"] traps in series, each with loss sqrt(L/C)/Q."""
+    total = 0
+    for harmonic in TRAP_HARMONICS[:board["traps"]]:
+        inductance, capacitance, quality = (board[f"{part}{harmonic}"] for part in "lcq")
+        branch = math.sqrt(inductance / capacitance) / quality + s * inductance
+        total = total + branch / (1 + s * capacitance * branch)
+    return total
 
-    def trap(l, c, harmonic):
-        branch = 2 * math.pi * harmonic * board["f_carrier"] * l / 30 + s * l
-        return branch / (1 + s * c * branch)
+
+def network(values, board, code, half, frequency):
+    """Drive path and tank for one volt at the ideal source, in numpy."""
+    s = 2j * math.pi * np.asarray(frequency)
+    ron = 0.5 * (values["ron_p"] + values["ron_n"])
+    r_coil = 2 * math.pi * board["f_carrier"] * board["l1"] / board["q_coil"]
 
     bond = board["r_bond"] + s * board["l_bond"]
     bank = values["c_bank_0"] + half * values["c_half"] + sum(
@@ -131,35 +223,79 @@ def network(values, board, code, half, frequency):
     chip = 1 / (s * (values["c_tank_chip"] + bank) + values["g_tank_chip"] + loss)
     coil = s * board["l1"] + r_coil + 1 / (s * board["c_vmid"])
     tank = 1 / (s * (board["c_tank"] + board["c_board"]) + 1 / coil + 1 / (bond + chip))
-    path = bond + trap(board["l3"], board["c3"], 3) + trap(board["l5"], board["c5"], 5) \
-        + 1 / (s * board["cd"])
+    z_cd = trap_chain(board, s) + 1 / (s * board["cd"])
 
     # ladder from the tank back to the source
-    z_cd = path - bond
     board_node = 1 / (s * board["c_board"] + 1 / (z_cd + tank))
     drv_node = 1 / (s * values["c_drv_ext"] + 1 / (bond + board_node))
-    source = values["vdd"] * (1 - np.exp(-2j * math.pi * values["duty"])) / (1j * math.pi)
-    v_drv = source * drv_node / (ron + drv_node)
+    v_drv = drv_node / (ron + drv_node)
     v_board = v_drv * board_node / (bond + board_node)
     v_tank_board = v_board * tank / (z_cd + tank)
-    v_tank = v_tank_board * chip / (bond + chip)
-    coil_pp = 2e3 * abs(v_tank_board / coil)
-    phase = math.degrees(np.angle(v_tank) - np.angle(v_drv / path))
+    return {"z_in": ron + drv_node, "v_drv": v_drv, "path": bond + z_cd,
+            "v_tank": v_tank_board * chip / (bond + chip), "i_coil": v_tank_board / coil}
+
+
+def square_wave(values, k):
+    swing = 1 - np.exp(-2j * math.pi * k * values["duty"])
+    return values["vdd"] * swing / (1j * math.pi * k)
+
+
+def carrier(values, board, code, half):
+    """Coil current and tank phase against the path's Norton current."""
+    nodes = network(values, board, code, half, board["f_carrier"])
+    coil_pp = 2e3 * abs(square_wave(values, 1) * nodes["i_coil"])
+    phase = math.degrees(np.angle(nodes["v_tank"]) - np.angle(nodes["v_drv"] / nodes["path"]))
     return coil_pp, (phase + 180) % 360 - 180
 
 
-def test_code_table_matches_phasors(runner):
+def harmonic_power(values, board, code, half, last=500):
+    """Source power of harmonics 2 to 40 times last, whole network throughout."""
+    k = np.arange(2, 40 * last + 1)
+    nodes = network(values, board, code, half, k * board["f_carrier"])
+    return 0.5 * float(np.sum(np.abs(square_wave(values, k)) ** 2 * np.real(1 / nodes["z_in"])))
+
+
+def third_harmonic(values, board, code, half):
+    first, third = (abs(square_wave(values, k)
+                        * network(values, board, code, half, k * board["f_carrier"])["i_coil"])
+                    for k in (1, 3))
+    return 20 * math.log10(third / first)
+
+
+def board_named(name):
+    return dict(model.board_values(), **BOARDS[name])
+
+
+@pytest.mark.parametrize("name", BOARDS)
+def test_code_table_matches_phasors(runner, name):
     folder, vvp = runner
-    board = model.board_values()
+    board = board_named(name)
     _, text = model.run(vvp, folder, ROUND, "codes", **board)
     rows = [line.split() for line in text.splitlines()
             if len(line.split()) == 6 and line.split()[0].isdigit()]
     values = read_par(ROUND)
     for code, half in [(0, 0), (16, 1), (31, 1), (9, 0)]:
         row = next(row for row in rows if int(row[0]) == code and int(row[1]) == half)
-        coil_pp, phase = network(values, board, code, half, board["f_carrier"])
-        assert float(row[2]) == pytest.approx(phase, abs=0.05)
-        assert float(row[3]) == pytest.approx(coil_pp, rel=0.005)
+        coil_pp, phase = carrier(values, board, code, half)
+        assert float(row[2]) == pytest.approx(phase, abs=0.01)
+        assert float(row[3]) == pytest.approx(coil_pp, rel=0.001)
+
+
+@pytest.mark.parametrize("name", BOARDS)
+def test_harmonics_match_phasors(runner, tmp_path, name):
+    """Duty off 0.5 so that even harmonics load the source too."""
+    folder, vvp = runner
+    values = dict(read_par(ROUND), duty=0.46)
+    params = tmp_path / "duty.par"
+    params.write_text("".join(f"{key} {value:.9e}\n" for key, value in values.items()))
+    data = folder / "two.txt"
+    data.write_text("0\n1\n")
+    board = board_named(name)
+    figures, _ = model.run(vvp, folder, params, "power", code=12, data=data.name, **board)
+    assert figures["traps"] == board["traps"]
+    assert figures["harmonics_uw"] == pytest.approx(
+        1e6 * harmonic_power(values, board, 12, 1), rel=0.001)
+    assert figures["h3_dbc"] == pytest.approx(third_harmonic(values, board, 12, 1), abs=0.01)
 
 
 def test_coil_current_follows_l1_and_drive(runner):
@@ -174,7 +310,8 @@ def test_coil_current_follows_l1_and_drive(runner):
     assert half_drive["coil_pp_ma"] == pytest.approx(full_drive["coil_pp_ma"] / 2, rel=0.01)
 
 
-def test_drive_capacitance_power(runner, tmp_path):
+@pytest.mark.parametrize("traps", [0, 2, 4])
+def test_drive_capacitance_power(runner, tmp_path, traps):
     """With C_D open the supply only charges the DRV node and board: C V^2 f."""
     folder, vvp = runner
     values = read_par(ROUND)
@@ -183,7 +320,7 @@ def test_drive_capacitance_power(runner, tmp_path):
     params.write_text("".join(f"{name} {value:.9e}\n" for name, value in values.items()))
     data = folder / "one.txt"
     data.write_text("0\n" * 4)
-    board = dict(model.board_values(), cd=1e-18)
+    board = dict(model.board_values(), cd=1e-18, traps=traps)
     figures, _ = model.run(vvp, folder, params, "power", code=0, data=data.name, **board)
     expected = (values["c_drv_ext"] + board["c_board"]) * values["vdd"] ** 2 * board["f_carrier"]
     assert figures["power_uw"] == pytest.approx(expected * 1e6, rel=0.03)
@@ -206,3 +343,12 @@ def test_garbled_data_fails(runner):
     data.write_text("0\n1\n2\n")
     with pytest.raises(InputError):
         model.run(vvp, folder, ROUND, "power", code=0, data=data.name)
+
+
+@pytest.mark.parametrize("change", [{"traps": 5}, {"traps": -1}, {"traps": "2.5"},
+                                    {"traps": ""}, {"c7": "abc"}, {"q9": "30x"}])
+def test_garbled_board_fails(runner, change):
+    folder, vvp = runner
+    board = dict(model.board_values(), **change)
+    with pytest.raises(InputError):
+        model.run(vvp, folder, ROUND, "trim", **board)

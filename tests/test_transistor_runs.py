@@ -2,8 +2,10 @@
 # test_transistor_runs.py    Stimulus and figures of the whole-macro runs
 # ==========================================================================
 
+import itertools
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,6 +13,7 @@ import pytest
 from dockcoil import transistor_runs as runs
 from dockcoil.waveform import InputError, Record
 
+ROOT      = Path(__file__).resolve().parent.parent
 VDD       = 1.8
 FREQUENCY = 20e6
 PERIOD    = 1 / FREQUENCY
@@ -19,8 +22,9 @@ SYMBOL    = runs.SYMBOL_EDGES * runs.CLOCK_PERIOD
 BPSK      = runs.clock_edge(runs.RESET_EDGES - 1 + runs.SETTLE_EDGES) + runs.DATA_DELAY
 
 # Only C_D, lossless traps shorted: the Norton current leads DRV by 90 degrees
-CAPACITOR_ONLY = dict(l_bond=0.0, r_bond=0.0, l3=0.0, c3=15e-12, r3=0.0,
-                      l5=0.0, c5=5.39e-12, r5=0.0, cd=6.2e-12)
+CAPACITOR_ONLY = dict(l_bond=0.0, r_bond=0.0, traps=0, l3=0.0, c3=15e-12, r3=0.0,
+                      l5=0.0, c5=5.39e-12, r5=0.0, l7=0.0, c7=2.75e-12, r7=0.0,
+                      l9=0.0, c9=1.66e-12, r9=0.0, cd=6.2e-12)
 
 
 def random_grid(stop, seed, largest=0.5e-9):
@@ -54,9 +58,23 @@ def data_wave(time, bits, start):
 # Stimulus
 # ==========================================================================
 
-def test_prbs_matches_the_tester():
-    # PRBS7 from the tester's seed 1011010, worked by hand
+def test_prbs_worked_by_hand():
+    # PRBS7 from seed 1011010, worked by hand
     assert runs.prbs7(0b1011010, 10) == [1, 0, 1, 1, 0, 1, 0, 1, 1, 0]
+
+
+def test_pattern_matches_the_tester():
+    tester = (ROOT / "benches" / "tester.sv").read_text()
+    assert f"PRBS_SEED  = 7'b{runs.PATTERN_SEED:07b}" in tester
+    assert runs.prbs7(runs.PATTERN_SEED, 12) == [1, 1, 1, 0, 1, 1, 0, 0, 0, 1, 1, 0]
+
+
+def test_pattern_has_random_statistics():
+    bits = runs.prbs7(runs.PATTERN_SEED, runs.PATTERN_SYMBOLS)
+    reversals = sum(bit != previous for previous, bit in zip([0] + bits, bits))
+    runs_of_equal = [len(list(group)) for _, group in itertools.groupby(bits)]
+    assert reversals == runs.PATTERN_SYMBOLS // 2
+    assert set(runs_of_equal) == {1, 2, 3}
 
 
 def test_prbs_is_maximal_length():
