@@ -26,7 +26,7 @@
 .param l9        = 470n
 .param c9        = 1.66p
 .param q9        = 30
-.param cd        = 5.8p
+.param cd        = 5.75p
 .param l_bond    = 1n
 .param r_bond    = 0.05
 .param c_pad     = 1p
@@ -37,14 +37,20 @@
 * Supply and package
 * --------------------------------------------------------------------------
 * The bench supply reaches the board through 50 mOhm, with 1 uF of board
-* decoupling. Each chip supply pin has its own bond wire.
+* decoupling. VDD and VSS each take two pads with a bond wire apiece,
+* because the DRV edge current in a single pair of bond wires dipped the
+* chip's VDD by 40 mV at the tank's peak.
 RSUP   vsup     vdd_b    0.05
 CBRD   vdd_b    cbrd_n   1u
 RBRD   cbrd_n   0        0.02
-LVDD   vdd_b    vdd_w    {l_bond}
-RVDD   vdd_w    vdd      {r_bond}
-LVSS   0        vss_w    {l_bond}
-RVSS   vss_w    vss      {r_bond}
+LVDD1  vdd_b    vdd_w1   {l_bond}
+RVDD1  vdd_w1   vdd      {r_bond}
+LVDD2  vdd_b    vdd_w2   {l_bond}
+RVDD2  vdd_w2   vdd      {r_bond}
+LVSS1  0        vss_w1   {l_bond}
+RVSS1  vss_w1   vss      {r_bond}
+LVSS2  0        vss_w2   {l_bond}
+RVSS2  vss_w2   vss      {r_bond}
 
 * --------------------------------------------------------------------------
 * Pads with ESD clamps
