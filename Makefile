@@ -96,7 +96,9 @@ model/params_tt.par: model-params
 model-records: model-params
 	$(PYTHON) -m dockcoil.model_records all $(MODEL_OUT)/model.par $(MODEL_OUT)/records
 
+# matplotlib is not on the machine image, so the target installs it.
 plots: rtl extract
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model
 	signoff sim $(CONFIG) trim --corner tt --at l1=1.0u --out build/plots/trim
 	$(PYTHON) -m dockcoil.model_records all build/plots/model/spec/model/tt/model.par build/plots/records

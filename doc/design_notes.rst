@@ -556,3 +556,233 @@ cores, about 77 s a run, and met the row at every corner and coil. The
 apply run needs 1.7 us because a tuned tank reaches the 1 % settle check
 only after about 1.5 us from rest. The model bench takes about 140 to 190 s
 a run, most of it 4.9 us of transistors with 10 PRBS symbols.
+
+10. Board with four traps
+=========================
+
+The board now carries traps at 140 and 180 MHz (470 nH with 2.75 and
+1.66 pF) after those at 60 and 100 MHz, so the capacitive chain that each
+DRV edge charges above the last trap falls from 2.42 to 0.72 pF. C_D is
+5.75 pF of the 0.05 pF C0G grade, and VDD and VSS each take two pads. The
+two-trap board stays available on every bench as traps = 2 with C_D of
+6.2 pF. Figures in this section are from the extracted core.
+
+10.1 Power taken on too many reversals
+--------------------------------------
+
+Each reversal lowers the average power, because the tank hands its energy
+back and the coil loss falls while the envelope dips. The link bench's 12
+PRBS7 symbols held 9 reversals, counting the first from the carrier's
+phase, and the model bench's 10 symbols held 3, while random data reverses
+at half of its symbol starts. Both benches now send 12 symbols from seed
+1110110, which reverses at 6 of 12 starts in runs of one to three equal
+symbols. On the two-trap board at tt (XRCMP 42 um, one pad each for VDD
+and VSS) the link's power rose from 637.0 to 707.9 uW with the new
+pattern, and on the four-trap board with C_D of 5.8 pF from 586.6 to
+658.1 uW. The link bench also prints the steady carrier's power
+(carrier_power_uw).
+
+10.2 .if cards stopped the kit's parameters
+-------------------------------------------
+
+The first four-trap board chose its chain with ngspice .if and .else
+cards. With the kit's model files included, ngspice then reported dozens
+of the kit's own parameters as undefined and stopped, in a deck of three
+devices as well as in the link bench. Every trap is now always placed, and
+each trap that a board leaves out is bridged by a zero-ohm link (1 mOhm
+fitted, 1 TOhm open) whose value follows traps by expression.
+
+10.3 C_D from the complex path
+------------------------------
+
+The new traps add about 33 Ohm of resistance at 20 MHz, which loads the
+tank, so C_D was first set from the full complex path impedance. A phasor
+sum of R_on, the path and the loaded tank, tuned to resonance, gave
+5.81 pF for the coil current that 6.2 pF gives with two traps, and the
+link at ss_hot and 1.62 V gave 13.49 mA with 5.8 pF against 13.51 mA on
+the landed two-trap board. C_D was then lowered to 5.75 pF in the third
+attempt of note 10.6.
+
+10.4 Centring the PD decision
+-----------------------------
+
+With XRCMP at 42 um the model's search over 41 coils from 0.9 to 1.1 uH at
+tt on the four-trap board left a mean residual phase of +4.6 deg (+1.6 to
++8.2 deg), and the search stopped a code to one side, as note 9.3 found on
+the two-trap board. Moving t_sample by +0.6 ns in the model's parameters
+centred it (mean +0.05 deg), about 7.6 deg per ns.
+
+The characterised t_sample did not follow XRCMP smoothly. It was 14.36,
+14.84, 14.82, 14.83, 15.09, 15.22 and 15.18 ns at 42, 54, 56, 58, 59, 60
+and 62 um, because the sampler's delay moves by up to 0.3 ns from one
+carrier period to the next (14.19 to 14.53 ns at 42 um), so the mean over
+15 periods moves in steps. XRCMP is 59 um, which gives a mean of -0.6 deg
+(-4.3 to +2.4 deg) on the model at tt. The cycle-to-cycle spread of the
+sampling instant was not traced further.
+
+The 12 trim cases on the final board then gave 7.14 deg at worst (ss_cold,
+1.1 uH), against 10.05 deg before. The signed phase runs from -5.9 deg at
+ss_hot to +7.1 deg at the cold corners, so what is left is the spread
+between corners and not the centre.
+
+10.5 The model with a list of traps
+-----------------------------------
+
+The model takes none to four traps in series, each with its own L, C and
+Q, and a trap's resistance is sqrt(L/C)/Q, as on the board. It leaves out
+what grows with the number of traps. Each trap's resistance is the same at
+every frequency, so the rise of inductor loss with frequency is missing,
+and because the resistance is set at the trap's own resonance the loss at
+the carrier is likely overstated, more so for the higher traps. An
+inductor's own capacitance counts only where it is folded into the trap
+capacitor (C9 alone), and neither the inductors' own higher resonances nor
+the capacitors' series inductance and loss are modelled. There is no
+mutual inductance between trap inductors and no trace inductance or
+capacitance at the nodes between stages, and the board has none either,
+so the comparison with the transistors cannot show them. Every trap value
+is nominal in the model's records. The model bench gave 2.38 % on the
+four-trap board (C_D 5.8 pF) and 4.50 % on the two-trap board at tt.
+
+10.6 The 1.1 uH end at 1.98 V
+-----------------------------
+
+On the four-trap board with C_D of 5.8 pF, at 1.1 uH and 1.98 V the tank
+still went 0.207 V beyond the chip's rail at ff_cold and 0.189 V at
+ss_cold, and 0.234 V with C_D at +2 %. The coil's fundamental alone peaks
+about 0.17 V above VDD there, and the rest is the DRV edge, the tank's
+step through the chain and the chip's VDD dip of about 40 mV at the same
+instant. Near 1.1 uH the overswing moves about 0.23 V for each pF of C_D,
+and the coil current at ss_hot about 3.5 mA.
+
+Three attempts were run, each at 1.1 uH and 1.98 V at ff_cold and ss_cold,
+and at 1.0 uH, 1.62 V and ss_hot for the coil current, with C_D at both
+ends of its tolerance. The table gives the tank beyond the rail and the
+coil current, each at the worse end of C_D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - C_D
+     - ff_cold, 1.1 uH, 1.98 V
+     - ss_cold, 1.1 uH, 1.98 V
+     - ss_hot, 1.0 uH, 1.62 V
+     - Chip VDD bounce, ff_cold
+   * - Before
+     - 5.8 pF +/- 2 %
+     - 0.234 V
+     - 0.218 V
+     - 13.08 mA
+     - 0.044 V
+   * - 1a, decoupling 300 to 600 pF
+     - 5.8 pF +/- 2 %
+     - 0.205 V
+     - 0.214 V
+     - 13.08 mA
+     - 0.046 V
+   * - 1b, two pads each for VDD and VSS
+     - 5.8 pF +/- 2 %
+     - 0.212 V
+     - 0.207 V
+     - not run
+     - 0.025 V
+   * - 2, C_D of the 0.05 pF grade
+     - 5.8 pF +/- 0.05 pF
+     - 0.219 V
+     - 0.201 V
+     - 13.38 mA
+     - 0.045 V
+   * - 3, two pads, 0.05 pF grade, C_D lowered
+     - 5.75 pF +/- 0.05 pF
+     - 0.190 V
+     - 0.177 V
+     - 13.26 mA
+     - 0.024 V
+
+Twice the decoupling left the VDD bounce where it was, so the dip is the
+edge current in the bond wires and not the charge taken from the
+decoupling. It was not taken, and its ss_cold run at nominal C_D ended its
+in-circuit search at code 13 instead of 8, a miss of the search that no
+link row judges. Two pads each for VDD and VSS halved the bounce and took
+17 mV off the tank at ff_cold (0.207 to 0.190 V at nominal C_D), and only
+the second pad of each rail is added, which the datasheet states. The
+0.05 pF grade halves the spread that C_D adds. Attempt 3 takes all three
+levers and meets both rows with C_D at its worse end: 10 mV under the
+limit at ff_cold and 0.26 mA over it at ss_hot. With C_D nominal the
+coil range ends at every corner met as well (README, section 2), so the
+1.1 uH end no longer stands in the pending list.
+
+Lowering C_D from 5.8 to 5.75 pF costs 0.9 % of coil current (13.49 to
+13.38 mA at ss_hot and 1.62 V). The trim's search passes codes nearer
+resonance than the one it ends on, and the overswing is taken over the
+whole run, so the worst figures above are in the search and not in the
+steady carrier.
+
+10.7 Both boards side by side
+-----------------------------
+
+Both boards were run in one batch on one 8-core machine, on the final
+macro (XRCMP 59 um, two pads each for VDD and VSS), with the two-trap
+board at C_D of 6.2 pF +/- 2 % and the four-trap board at 5.75 pF
++/- 0.05 pF. The table gives the figures, each from the link bench unless
+it names the trim bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Two traps
+     - Four traps
+   * - Chain capacitance above the last trap
+     - 2.42 pF
+     - 0.72 pF
+   * - Average power, random BPSK, tt
+     - 700.7 uW
+     - 642.5 uW
+   * - Steady carrier's power, tt
+     - 850.5 uW
+     - 788.8 uW
+   * - Energy per bit, tt
+     - 0.280 nJ
+     - 0.257 nJ
+   * - Coil current per uW, tt
+     - 21.6 uA pp
+     - 23.3 uA pp
+   * - H3, H5, H7, H9 of the coil current, tt
+     - -57.4, -79.9, -63.1, -66.3 dBc
+     - -57.3, -79.4, -84.5, -97.2 dBc
+   * - Tank step at a DRV edge, steady carrier, tt
+     - 40.5 mV
+     - 21.2 mV
+   * - Chip VDD dip there
+     - 10.4 mV
+     - 11.8 mV
+   * - Tank beyond the rail, 1.1 uH, 1.98 V, ff_cold
+     - 0.209 V
+     - 0.178 V
+   * - The same at ss_cold
+     - 0.201 V
+     - 0.169 V
+   * - Coil current, ss_hot, 1.62 V, C_D nominal
+     - 13.36 mA
+     - 13.38 mA
+   * - The same with the board's parts low
+     - 13.05 mA
+     - 13.24 mA
+   * - Worst residual phase of the 12 trim cases
+     - 5.36 deg (ff_cold, 0.9 uH)
+     - 7.14 deg (ss_cold, 1.1 uH)
+   * - CPU of a link run at tt
+     - 280 s
+     - 287 s
+
+The tank step is the largest departure of TANK from its mean and
+fundamental over the steady carrier's last 10 periods, and the VDD dip the
+largest fall of the chip's VDD below the supply there. The further traps
+save 58 uW at tt with random data, about 8 %, and take the 7th and 9th
+harmonics down by 21 and 31 dB. The board's parts low are C_D at its low
+end and the tank and trap capacitors at -2 %. XRCMP was centred for the
+four-trap board, which leaves the two-trap board's decision about 1.6 deg
+to the other side, and at the cold corners that side happens to be the
+better one. Each link run shared the machine with up to 13 others, so its
+CPU is a comparison within the batch, not a figure for CI.

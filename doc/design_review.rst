@@ -8,8 +8,10 @@ dock-coil design review of the plan
 The plan was reviewed against the specification before design work, by
 reading and phasor arithmetic alone. Eight faults were found and fixed in the
 plan, and no limit was eased. A second reading of the plan later added three
-cases, which are listed in section 3. Each row below names the test or run
-that covers the fault, and says plainly where that test is not built yet.
+cases, which are listed in section 3. The schematic and the extracted
+design had reviews of their own (sections 4 and 5). Each row below names the
+test or run that covers the fault, and says plainly where that test is not
+built yet.
 
 2. Findings of the first review
 ===============================
@@ -169,9 +171,10 @@ that now covers it.
      - risks the pad diodes at 1.1 uH
      - Analysis and three recorded attempts in the design notes (section
        3.5). The slower DRV edge of the second attempt is kept. Still
-       missed at ss_cold and ff_cold (0.208 and 0.223 V)
+       missed at ss_cold and ff_cold (0.208 and 0.223 V) until the
+       four-trap board of section 5
      - link runs at the coil range ends at every corner (make targets
-       link-l1-low and link-l1-high); listed as pending with its best figure
+       link-l1-low and link-l1-high), met on the four-trap board
    * - Extraction adds capacitance at TANK, and the trim code at 1.1 uH sat
        two codes from TRIM_RANGE.
      - risks trim range in production
@@ -183,3 +186,56 @@ that now covers it.
      - risks residual phase
      - Trim run with CLK40 at 49 % and 51 % duty
      - make target crossings (README, corner crossings)
+
+5. Review of the extracted design and the further traps
+=======================================================
+
+The extracted design was reviewed by running the sign-off on a clean clone
+and reading the link waveforms, and the plan for further harmonic traps by
+reading and phasor arithmetic. The table gives each case that changed the
+work, with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - The link bench took average power on 12 symbols with 9 reversals,
+       where random data has 6, so 637 uW read about 11 % under random
+       BPSK. The model bench's pattern had 3 reversals in 10.
+     - wrong figure for a binding row and the headline
+     - Both benches send 12 symbols from a PRBS7 seed that reverses at 6 of
+       12 starts in runs of one to three, and the link prints the steady
+       carrier's power beside the average
+     - average_power and energy_per_bit rows (642.5 uW and 0.257 nJ at tt
+       in the side-by-side batch, design notes 10.7); model_power row
+   * - The 7th and 9th traps add about 33 Ohm at 20 MHz, so a C_D set from
+       the reactance alone would take the coil current at ss_hot to about
+       13.25 mA, and under 13 mA with the board's parts low.
+     - risks coil current
+     - C_D set from the complex path (5.81 pF), then lowered to 5.75 pF of
+       the 0.05 pF grade for the 1.1 uH end
+     - coil_current row; link at ss_hot, 1.62 V with C_D at 5.70 pF
+       (13.26 mA) and the board-low crossing (README, section 3)
+   * - The new traps turn the path's angle 1.6 deg further toward lead,
+       where the search already stopped, and a path impedance with two
+       traps would print the phase 1.7 deg low.
+     - risks residual phase
+     - XRCMP 59 um instead of 42 um centres the model's search at tt. The
+       path impedance of every bench takes the board's list of traps
+     - residual_phase row at three coils and four corners (7.14 deg worst,
+       design notes 10.4); crossings; tests of the path impedance with
+       none, two and four traps
+   * - The traps alone do not close the 1.1 uH end. With four traps and
+       C_D of 5.8 pF the tank went 0.207 V beyond the rail at ff_cold and
+       1.98 V, and 0.234 V with C_D at +2 %.
+     - risks the pad diodes at 1.1 uH
+     - Three recorded attempts (design notes 10.6). VDD and VSS each take
+       two pads, and C_D is 5.75 pF of the 0.05 pF grade. A regulated
+       drive level was studied and not taken
+     - make link-l1-high at every corner (0.178 V worst); link runs with
+       C_D at both ends of its grade (0.190 V worst); crossings with the
+       board's parts high

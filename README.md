@@ -3,17 +3,18 @@
 dock-coil is a hard macro on SKY130 for a capsule-endoscope camera chip. It
 drives the uplink coil of a 20 MHz inductive link with BPSK at
 2.5 Msymbol/s from one 1.62 to 1.98 V supply, across -20 to 85 C. A
-square-wave CMOS driver feeds the coil tank through two parallel LC traps
-tuned to the 3rd and 5th harmonics (class-F style) and a small series drive
-capacitor C_D, so only the fundamental draws current and the drive acts as a
-current source into the tank. A 5-bit MIM bank, set by an in-circuit
-successive-approximation trim, tunes the tank to resonance in production.
+square-wave CMOS driver feeds the coil tank through four parallel LC traps
+tuned to the 3rd, 5th, 7th and 9th harmonics (class-F style) and a small
+series drive capacitor C_D, so only the fundamental draws current and the
+drive acts as a current source into the tank. A 5-bit MIM bank, set by an
+in-circuit successive-approximation trim, tunes the tank to resonance in
+production.
 
 ```
- CLK40 ──┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ──> L5||C5 ──> C_D ──TANK──┬── L1 + r_s ── VMID
- DATA ───┘                                                     pad    60 MHz     100 MHz     6.2 pF     ├── 39 pF
- CLK40, PH ─> quad_sampler <── zc_comparator <── TANK, VMID                                             ├── cap_bank <── trim_fsm
-              │ PD               ^ IBIAS                                                                 └── pad, ESD
+ CLK40 ──┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ─> L5||C5 ─> L7||C7 ─> L9||C9 ─> C_D ──TANK──┬── L1 + r_s ── VMID
+ DATA ───┘                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.75 pF     ├── 39 pF
+ CLK40, PH ─> quad_sampler <── zc_comparator <── TANK, VMID                                                               ├── cap_bank <── trim_fsm
+              │ PD               ^ IBIAS                                                                                   └── pad, ESD
               v                  │
            trim_fsm ──BIAS_EN──> bias_ref          mid_ref ──> VMID pad (10 nF off chip)
 ```
