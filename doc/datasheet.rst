@@ -9,10 +9,10 @@ dock-coil is a hard macro on SKY130 that drives the uplink coil of a 20 MHz
 inductive link with BPSK at 2.5 Msymbol/s, from one 1.62 to 1.98 V supply
 across -20 to 85 C. CLK40 is divided by 2 for the carrier and DATA selects
 its phase. A tapered pre-driver and a CMOS inverter output stage put a
-square wave on DRV. On the board, two parallel LC traps
-tuned to 60 and 100 MHz sit in series between DRV and a small drive
-capacitor C_D, so only the fundamental draws current (class-F style) and the
-drive acts as a current source into the coil tank. The tank is AC-coupled
+square wave on DRV. On the board, four parallel LC traps tuned to 60, 100,
+140 and 180 MHz sit in series between DRV and a small drive capacitor C_D,
+so only the fundamental draws current (class-F style) and the drive acts as
+a current source into the coil tank. The tank is AC-coupled
 and swings about VMID, a mid-supply reference with an off-chip bypass.
 
 A 5-bit MIM bank on TANK tunes the tank to resonance, and the macro trims
@@ -23,18 +23,20 @@ The block diagram shows the signal path and the board parts.
 
 ::
 
- CLK40 ──┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ──> L5||C5 ──> C_D ──TANK──┬── L1 + r_s ── VMID
- DATA ───┘                                                     pad    60 MHz     100 MHz     6.2 pF     ├── 39 pF
- CLK40, PH ─> quad_sampler <── zc_comparator <── TANK, VMID                                             ├── cap_bank <── trim_fsm
-              │ PD               ^ IBIAS                                                                 └── pad, ESD
+ CLK40 ──┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ─> L5||C5 ─> L7||C7 ─> L9||C9 ─> C_D ──TANK──┬── L1 + r_s ── VMID
+ DATA ───┘                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.75 pF     ├── 39 pF
+ CLK40, PH ─> quad_sampler <── zc_comparator <── TANK, VMID                                                               ├── cap_bank <── trim_fsm
+              │ PD               ^ IBIAS                                                                                   └── pad, ESD
               v                  │
            trim_fsm ──BIAS_EN──> bias_ref          mid_ref ──> VMID pad (10 nF off chip)
               ^ TX_EN, TRIM_EN, RST_N, TRIM_SET[4:0]
               v TRIM_CODE[4:0], TRIM_DONE, TRIM_RANGE
 
-At the typical corner the coil carries 15.19 mA pp at the fundamental for
-637 uW of average power with random BPSK, about 24 uA pp per uW (link bench
-at tt and 1.8 V, extracted core, design notes section 8.2).
+At the typical corner the coil carries 15.00 mA pp at the fundamental for
+642.5 uW of average power with random BPSK, about 23 uA pp per uW, and
+0.257 nJ a bit (link bench at tt and 1.8 V, extracted core, `.ci/run`). The
+steady carrier alone draws 788.8 uW, and the model's record of 1000 PRBS
+symbols gives 668.6 uW and 0.267 nJ a bit (section 7).
 
 The output core (output_stage, zc_comparator and cap_bank) is drawn in
 Magic and simulated from its extracted layout, capacitance only. The other
@@ -46,12 +48,14 @@ the FSM runs as RTL in co-simulation. "Extracted core" below means this mix.
 
 The table lists every macro pin with the port of the analog top
 coil_driver that carries it. SET0 and CODE0 are the least significant bits.
+VDD and VSS each take two pads and two bond wires, which halve the chip's
+supply bounce at the DRV edge (design notes, section 10.6).
 
 ==============  ==============  =========  ==============================================================
 Pin             Port            Direction  Function
 ==============  ==============  =========  ==============================================================
-VDD             VDD             supply     1.62 to 1.98 V
-VSS             VSS             supply     ground
+VDD             VDD             supply     1.62 to 1.98 V, on two pads
+VSS             VSS             supply     ground, on two pads
 CLK40           CLK40           input      40 MHz clock, divided by 2 for the 20 MHz carrier
 DATA            DATA            input      BPSK data, selects the carrier phase in transmit mode
 TX_EN           TX_EN           input      carrier enable, high in transmit and trim modes
@@ -158,16 +162,43 @@ Coil L1              1.0 uH, range ends 0.9, 1.1 uH  Q 8 at 20 MHz at every L1, 
 Tank capacitor       39 pF                           C0G
 Trap L3, C3          470 nH, 15.0 pF                 60 MHz, Q 30 as inductor series resistance
 Trap L5, C5          470 nH, 5.39 pF                 100 MHz, Q 30 as inductor series resistance
-Drive capacitor C_D  6.2 pF                          C0G, +/- 2 %
+Trap L7, C7          470 nH, 2.75 pF                 140 MHz, Q 30 as inductor series resistance
+Trap L9, C9          470 nH, 1.66 pF                 180 MHz, Q 30, C9 includes the inductor's own
+Trap capacitors      C0G, +/- 2 %                    each trap's Q is taken at its own resonance
+Drive capacitor C_D  5.75 pF                         C0G, +/- 0.05 pF
 VMID bypass          10 nF                           to ground
 Pads DRV and TANK    1 pF pad, 1 pF board            ESD clamps as MOS drain junctions
-Package              1 nH, 50 mOhm                   each of VDD, VSS, DRV and TANK
+Package              1 nH, 50 mOhm                   each bond wire: two on VDD, two on VSS, one on DRV and TANK
 Supply               50 mOhm source                  1 uF board decoupling
 ===================  ==============================  ============================================
 
-The architecture's 6.7 pF C_D was lowered because each DRV edge steps the
-tank through the traps (design notes, section 3.2), and its 43 pF tank
-capacitor because the extracted bank moved every code down (section 3.4).
+C_D was set from the full complex path impedance and then lowered to
+5.75 pF, with the 0.05 pF grade, so that the tank stays within 0.2 V of the
+rails at 1.1 uH and 1.98 V while the coil current at ss_hot stays above
+13 mA with C_D at either end (design notes, section 10.6). The tank
+capacitor is 39 pF rather than the architecture's 43 pF because the
+extracted bank moved every code down (section 3.4).
+
+The two-trap board of the previous release (L3, C3, L5, C5, C_D of 6.2 pF
++/- 2 %) stays supported on the same macro. The table compares the two on
+the final macro, from one batch of runs on the extracted core (design
+notes, section 10.7).
+
+=============================================  ===============  ===============
+Figure                                         Two traps        Four traps
+=============================================  ===============  ===============
+Average power, random BPSK, tt (link)          700.7 uW         642.5 uW
+Energy per bit, tt (link)                      0.280 nJ         0.257 nJ
+Coil current per uW, tt (link)                 21.6 uA pp       23.3 uA pp
+H7 and H9 of the coil current, tt (link)       -63.1, -66.3 dB  -84.5, -97.2 dB
+Tank beyond the rail, 1.1 uH, 1.98 V (link)    0.209 V, missed  0.178 V
+Coil current, ss_hot, parts low (link)         13.05 mA         13.24 mA
+Worst residual phase, 12 cases (trim)          5.36 deg         7.14 deg
+=============================================  ===============  ===============
+
+With two traps the tank goes 0.209 V beyond the rail at 1.1 uH, 1.98 V and
+ff_cold, so that board misses the 0.2 V limit at the top of the coil range
+and is not recommended for coils above 1.0 uH.
 
 5. Electrical characteristics
 =============================
@@ -180,32 +211,34 @@ otherwise.
 ============================  ===================  ============  ===========  =============================  ===========  ================  =========================
 Parameter                     Row                  Limit         Worst        Where                          Margin       Source            Run
 ============================  ===================  ============  ===========  =============================  ===========  ================  =========================
-Coil current, fundamental     coil_current         >= 13 mA pp   13.51 mA pp  ss_hot, 1.62 V                 0.51 mA      extracted core    `.ci/run` (link)
-Tank beyond either rail       tank_overswing       <= 0.2 V      0.107 V      ff_cold, 1.98 V                0.093 V      extracted core    `.ci/run` (link)
-Third harmonic                third_harmonic       <= -30 dBc    -57.2 dBc    ss_cold, 1.98 V                27.2 dB      extracted core    `.ci/run` (link)
-Envelope back to 80 %         envelope_recovery    <= 350 ns     308 ns       ss_hot, 1.98 V                 42 ns        extracted core    `.ci/run` (link)
+Coil current, fundamental     coil_current         >= 13 mA pp   13.38 mA pp  ss_hot, 1.62 V                 0.38 mA      extracted core    `.ci/run` (link)
+Tank beyond either rail       tank_overswing       <= 0.2 V      0.073 V      ff_cold, 1.98 V                0.127 V      extracted core    `.ci/run` (link)
+Third harmonic                third_harmonic       <= -30 dBc    -57.1 dBc    ss_cold, 1.98 V                27.1 dB      extracted core    `.ci/run` (link)
+Envelope back to 80 %         envelope_recovery    <= 350 ns     306 ns       ss_hot, 1.62 V                 44 ns        extracted core    `.ci/run` (link)
 Symbol errors, typical        function_typical     0             0 of 12      tt, 1.8 V                      met          extracted core    `.ci/run` (link)
 Symbol errors, corners        function_corners     0             0 of 12      every corner, 1.62 and 1.98 V  met          extracted core    `.ci/run` (link)
-Average power, random BPSK    average_power        <= 1600 uW    637 uW       tt, 1.8 V                      963 uW       extracted core    `.ci/run` (link)
-Energy per bit (stretch)      energy_per_bit       <= 0.36 nJ    0.255 nJ     tt, 1.8 V                      0.105 nJ     extracted core    `.ci/run` (link)
-DRV duty cycle, untrimmed     duty_cycle           50 +/- 1.5 %  50.36 %      ss_cold                        1.14 points  extracted core    `.ci/run` (driver)
-DRV duty over mismatch        duty_cycle_mismatch  50 +/- 1.5 %  50.26 %      tt, 10 samples                 1.24 points  extracted core    `.ci/run` (driver)
+Average power, random BPSK    average_power        <= 1600 uW    642.5 uW     tt, 1.8 V                      957.5 uW     extracted core    `.ci/run` (link)
+Energy per bit (stretch)      energy_per_bit       <= 0.36 nJ    0.257 nJ     tt, 1.8 V                      0.103 nJ     extracted core    `.ci/run` (link)
+DRV duty cycle, untrimmed     duty_cycle           50 +/- 1.5 %  50.50 %      ss_cold                        1.00 points  extracted core    `.ci/run` (driver)
+DRV duty over mismatch        duty_cycle_mismatch  50 +/- 1.5 %  50.25 %      tt, 10 samples                 1.25 points  extracted core    `.ci/run` (driver)
 Bias start-up to 5 %          bias_startup         <= 1000 ns    342 ns       ss_cold                        658 ns       extracted core    `.ci/run` (bias)
-Residual tank phase           residual_phase       <= 12 deg     10.05 deg    ff_cold, 0.9 uH                1.95 deg     model, extracted  `.ci/run` (trim)
-Model against transistors     model_power          <= 10 %       4.96 %       ff_cold                        5.04 points  model, extracted  `.ci/run` (model)
+Residual tank phase           residual_phase       <= 12 deg     7.14 deg     ss_cold, 1.1 uH                4.86 deg     model, extracted  `.ci/run` (trim)
+Model against transistors     model_power          <= 10 %       5.06 %       ff_cold                        4.94 points  model, extracted  `.ci/run` (model)
 FSM bench failures            fsm_bench            0             0 of 59      tt block values                met          RTL on the model  `.ci/run` (fsm)
 Unknown outputs after reset   fsm_reset            0             0 in 54      RTL in Icarus                  met          RTL               `.ci/run` (fsm_reset)
 Route and DRC violations      fsm_route            0             0            routed FSM                     met          routed layout     `.ci/run` (fsm_flow)
 Setup slack                   fsm_setup            >= 0 ns       3.244 ns     slow, 5 % derate               3.244 ns     routed layout     `.ci/run` (fsm_flow)
 Hold slack                    fsm_hold             >= 0 ns       0.156 ns     fast, 5 % derate               0.156 ns     routed layout     `.ci/run` (fsm_flow)
-Shortest DRV pulse            min_pulse            >= 24 ns      24.76 ns     ss_cold                        0.76 ns      extracted core    `.ci/run` (driver)
-Tank clamp conduction         tank_clamps_off      <= 1 uA       2.7 nA       ff_cold, 1.98 V                0.997 uA     extracted core    `.ci/run` (link)
+Shortest DRV pulse            min_pulse            >= 24 ns      24.73 ns     ss_cold                        0.73 ns      extracted core    `.ci/run` (driver)
+Tank clamp conduction         tank_clamps_off      <= 1 uA       1.5 nA       ss_cold, 1.98 V                0.998 uA     extracted core    `.ci/run` (link)
 Output stage on-resistance    output_ron           <= 50 Ohm     44.9 Ohm     ss_cold                        5.1 Ohm      extracted block   `.ci/run` (output_stage)
 Comparator offset             comparator_offset    <= 10 mV      4.65 mV      tt, 10 samples                 5.35 mV      extracted block   `.ci/run` (zc_comparator)
 Smallest bank step            bank_step            >= 0.4 pF     0.639 pF     tt, 10 samples                 0.239 pF     extracted block   `.ci/run` (cap_bank)
 ============================  ===================  ============  ===========  =============================  ===========  ================  =========================
 
-The last three rows are judged on each block alone from its layout. For
+Average power and energy per bit are taken on 12 PRBS7 symbols that
+reverse at 6 of their 12 starts, as random data does. The last three rows
+are judged on each block alone from its layout. For
 residual phase the FSM chooses the code on the model, and the phase is
 measured on the extracted core at that code. The specification asks for the
 third harmonic and the envelope on the schematic, but they come from the
@@ -219,48 +252,51 @@ section 8.5), an estimate and not a simulated figure.
 
 `make link-l1-low` and `make link-l1-high` run the link bench at the ends
 of the coil range and the supply end hardest for each, at every corner with
-the output core extracted. Their recorded run gave the figures below.
+the output core extracted. Their recorded run (the batch of design notes
+section 10.7) gave the figures below.
 
-==========================================  ========  ========  ===============  ===============  ========
-Case                                        tt        ss_hot    ss_cold          ff_cold          Limit
-==========================================  ========  ========  ===============  ===============  ========
-Coil current, 0.9 uH, 1.62 V                13.60 mA  13.53 mA  13.66 mA         13.70 mA         >= 13 mA
-Trim code, 0.9 uH                           23        21        27               26               3 to 28
-Tank beyond rail, 1.1 uH, 1.98 V            0.185 V   0.194 V   0.208 V, missed  0.223 V, missed  <= 0.2 V
-Trim code, 1.1 uH                           7         7         8                8                3 to 28
-Tank clamp conduction, worst cycle, 1.1 uH  1.6 nA    1.6 nA    4.0 nA           5.2 nA           <= 1 uA
-==========================================  ========  ========  ===============  ===============  ========
+==========================================  ========  ========  ========  ========  ========
+Case                                        tt        ss_hot    ss_cold   ff_cold   Limit
+==========================================  ========  ========  ========  ========  ========
+Coil current, 0.9 uH, 1.62 V                13.47 mA  13.37 mA  13.57 mA  13.63 mA  >= 13 mA
+Trim code, 0.9 uH                           25        22        27        26        3 to 28
+Tank beyond rail, 1.1 uH, 1.98 V            0.169 V   0.159 V   0.169 V   0.178 V   <= 0.2 V
+Trim code, 1.1 uH                           8         7         9         9         3 to 28
+Tank clamp conduction, worst cycle, 1.1 uH  0.8 nA    1.4 nA    1.7 nA    0.8 nA    <= 1 uA
+==========================================  ========  ========  ========  ========  ========
 
-Every other link row is met at both ends. At 1.1 uH and 1.98 V the tank
-misses the 0.2 V limit at the cold corners (section 9). The TANK pad clamps
-stay off there, because their junctions see at most 0.22 V of forward bias.
+Every other link row is met at both ends. With C_D at the top of its grade
+(5.8 pF) the tank goes 0.190 V beyond the rail at 1.1 uH, 1.98 V and
+ff_cold, and with it at the bottom (5.7 pF) the coil current at 1.0 uH,
+1.62 V and ss_hot is 13.26 mA (design notes, section 10.6).
 
 `make crossings` runs the driver, bias and trim benches once at the process
 crossings, with the board's passives against the transistors and with CLK40
 at its duty ends, and the link bench where the board's parts set its
-amplitude. The output core is extracted. Every case met its limit in the
-recorded run below.
+amplitude. The output core is extracted, and the trim bench's FSM chooses
+its code on the model. Every case met its limit in the recorded run of the
+target's commands below, in the same batch.
 
 ===============================================  ========  ==============  ========  ================================
 Case                                             DRV duty  Shortest pulse  Start-up  Phase / code at 0.9, 1.0, 1.1 uH
 ===============================================  ========  ==============  ========  ================================
-sf, 85 C, 1.62 V                                 50.29 %   24.83 ns        211 ns    0.9/24, 2.5/15, 1.8/8 deg
-sf, -20 C, 1.98 V                                50.24 %   24.85 ns        29 ns     5.0/23, 2.6/15, 9.4/7 deg
-fs, 85 C, 1.62 V                                 50.14 %   24.89 ns        169 ns    4.6/23, 1.9/15, 8.5/7 deg
-fs, -20 C, 1.98 V                                50.13 %   24.91 ns        34 ns     4.7/23, 2.1/15, 8.7/7 deg
-ff, 85 C, 1.62 V                                 50.31 %   24.82 ns        32 ns     0.9/24, 2.4/15, 9.1/7 deg
-ss, 85 C, 1.62 V, resistors and capacitors low   50.18 %   24.86 ns        352 ns    4.8/26, 6.8/16, 2.4/9 deg
-ss_hot, board parts low (C_D, tank, traps -2 %)  50.14 %   24.85 ns        108 ns    0.4/22, 2.7/15, 1.5/8 deg
-ff_cold, board parts high (+2 %)                 50.15 %   24.90 ns        22 ns     4.1/25, 0.7/16, 7.8/7 deg
-tt, CLK40 at 49 % duty                           50.17 %   24.89 ns        31 ns     4.8/23, 2.3/15, 8.9/7 deg
-tt, CLK40 at 51 % duty                           50.22 %   24.87 ns        31 ns     1.0/24, 4.2/16, 1.5/8 deg
+sf, 85 C, 1.62 V                                 50.34 %   24.80 ns        211 ns    1.2/24, 4.3/16, 4.7/9 deg
+sf, -20 C, 1.98 V                                50.28 %   24.82 ns        29 ns     1.1/24, 1.9/15, 1.6/8 deg
+fs, 85 C, 1.62 V                                 50.12 %   24.90 ns        169 ns    3.9/23, 6.5/14, 7.6/7 deg
+fs, -20 C, 1.98 V                                50.12 %   24.90 ns        34 ns     4.0/23, 6.6/14, 7.8/7 deg
+ff, 85 C, 1.62 V                                 50.29 %   24.83 ns        32 ns     1.2/24, 1.7/15, 1.3/8 deg
+ss, 85 C, 1.62 V, resistors and capacitors low   50.23 %   24.87 ns        352 ns    4.2/26, 1.4/17, 1.6/9 deg
+ss_hot, board parts low                          50.27 %   24.83 ns        108 ns    0.4/22, 3.8/15, 6.3/9 deg
+ff_cold, board parts high                        50.16 %   24.90 ns        22 ns     3.9/25, 6.3/15, 7.5/7 deg
+tt, CLK40 at 49 % duty                           50.20 %   24.87 ns        31 ns     4.1/23, 1.6/15, 8.0/7 deg
+tt, CLK40 at 51 % duty                           50.21 %   24.88 ns        31 ns     1.3/24, 1.6/15, 1.1/8 deg
 ===============================================  ========  ==============  ========  ================================
 
-The phase column was recorded while the trim bench still searched in
-circuit on the transistors, before the FSM chose its code on the model.
-With the board's parts low at ss_hot and 1.62 V the link bench gave
-13.23 mA pp, and with them high at ff_cold and 1.98 V the tank went 0.133 V
-beyond the rail, both within their limits.
+The board's parts low are C_D at 5.70 pF and the tank and trap capacitors
+at -2 %, and high are C_D at 5.80 pF and the others at +2 %. With them low
+at ss_hot and 1.62 V the link bench gave 13.24 mA pp, and with them high at
+ff_cold and 1.98 V the tank went 0.085 V beyond the rail, both within their
+limits.
 
 7. The model and its agreement
 ==============================
@@ -275,25 +311,26 @@ plus the harmonics, the switching energy of drivers and logic, and static
 power. R_on, delays, energies and the TANK and bank admittances come from
 block simulations that each bench runs at the same corner.
 
-The model bench runs the model and the extracted core with one PRBS pattern
-at the code that the FSM chose on the model, and compares their average
-power. The table gives the result at the four corners.
+The model bench runs the model and the extracted core with the link's
+12-symbol PRBS pattern at the code that the FSM chose on the model, and
+compares their average power. The table gives the result at the four corners.
 
 =======  ===========  ================  ======  =======  =================
 Corner   Model power  Transistor power  Error   Limit    Run
 =======  ===========  ================  ======  =======  =================
-tt       826.2 uW     799.5 uW          3.33 %  <= 10 %  `.ci/run` (model)
-ss_hot   661.4 uW     643.7 uW          2.76 %  <= 10 %  `.ci/run` (model)
-ss_cold  655.9 uW     642.5 uW          2.09 %  <= 10 %  `.ci/run` (model)
-ff_cold  1026.1 uW    977.7 uW          4.96 %  <= 10 %  `.ci/run` (model)
+tt       667.7 uW     651.6 uW          2.47 %  <= 10 %  `.ci/run` (model)
+ss_hot   536.8 uW     526.2 uW          2.02 %  <= 10 %  `.ci/run` (model)
+ss_cold  545.0 uW     536.3 uW          1.62 %  <= 10 %  `.ci/run` (model)
+ff_cold  837.9 uW     797.5 uW          5.06 %  <= 10 %  `.ci/run` (model)
 =======  ===========  ================  ======  =======  =================
 
-The codes were 14, 13, 16 and 16. The coil current agreed within 1.5 %
-(15.04 against 14.84 mA pp at tt). The model reads high on power at every
-corner, by 13 to 48 uW, and the difference was not traced further. Its
-tank phase at one code was within 1.4 deg of the transistors' at every
-corner, so the FSM's search on the model lands on the code that the
-in-circuit search finds (14 at tt and 1.0 uH in both).
+The codes were 15, 14, 16 and 16. The coil current agreed within 1.6 %
+(14.96 against 14.75 mA pp at tt). The model reads high on power at every
+corner, by 9 to 40 uW, and the difference was not traced further. The FSM's
+search on the model lands within a code of the in-circuit search (15 on
+the model and 16 in circuit at tt and 1.0 uH). The model takes none to four
+traps, each with its own L, C and Q on its command line, so both boards run
+on it (design notes, section 10.5).
 
 The records too long for the transistors run on the model alone, each as a
 make target. The table gives their recorded results.
@@ -301,16 +338,18 @@ make target. The table gives their recorded results.
 ===============================================  ==============================================  ==============  ==========================================
 Record                                           Figures                                         Make target     Result
 ===============================================  ==============================================  ==============  ==========================================
-L1 from 0.9 to 1.1 uH in 11 steps, trimmed       code, residual phase, coil current, tank swing  model-records   codes 23 to 7, phase 1.2 to 7.8 deg, 14.86 to 15.16 mA pp, no TRIM_RANGE
-All 32 codes, HALF off and on                    phase, coil current, tank swing, power          model-records   58 deg at code 0 to -58 deg at code 31 (HALF on), 1.7 to 6.3 deg a code
-1000 PRBS symbols at the trimmed code (14)       average power, energy per bit, coil current     model-records   745 uW, 0.298 nJ a bit, 15.04 mA pp
-Supply from 1.62 to 1.98 V, 100 PRBS symbols     average power, coil current, tank swing         model-records   616 to 880 uW, 13.54 to 16.54 mA pp
+L1 from 0.9 to 1.1 uH in 11 steps, trimmed       code, residual phase, coil current, tank swing  model-records   codes 24 to 8, phase -3.2 to +2.4 deg, 14.88 to 15.03 mA pp, no TRIM_RANGE
+All 32 codes, HALF off and on                    phase, coil current, tank swing, power          model-records   57 deg at code 0 to -58 deg at code 31 (HALF on), 1.7 to 5.9 deg a code
+1000 PRBS symbols at the trimmed code (15)       average power, energy per bit, coil current     model-records   669 uW, 0.267 nJ a bit, 14.96 mA pp
+Supply from 1.62 to 1.98 V, 100 PRBS symbols     average power, coil current, tank swing         model-records   554 to 787 uW, 13.47 to 16.46 mA pp
 ===============================================  ==============================================  ==============  ==========================================
 
-No record shows a miss. They were run by `make plots` with the block
-values of tt from its own model bench run, with the output core extracted.
+No record shows a miss. They were run by `make plots` on the four-trap
+board, with the block values of tt from its own model bench run, with the
+output core extracted. That model bench run gave 667.7 uW on the model
+against 651.6 uW on the transistors (2.47 %).
 The model's tank swing does not include the DRV edge step or the rail
-bounce, so its overswing (at most 0.129 V at 1.1 uH and 1.8 V) is below the
+bounce, so its overswing (at most 0.136 V at 1.1 uH and 1.8 V) is below the
 transistors' and is not used for the tank_overswing row. The supply sweep
 keeps the block values of tt and changes only the supply, so it shows the
 drive's slope and not a corner.
@@ -369,12 +408,14 @@ pictures show output_stage, zc_comparator and cap_bank in that order.
 
 The points below are unmet, estimated or not simulated.
 
-* At L1 of 1.1 uH and 1.98 V the tank goes 0.223 V beyond the chip's rail
-  at ff_cold and 0.208 V at ss_cold, against 0.2 V (section 6). The best of
-  three recorded attempts reached 0.185 V but left the coil current row
-  0.8 % above its limit, inside C_D's 2 % tolerance. Closing the gap needs a
-  drive level that does not follow VDD or a further harmonic trap (design
-  notes, section 3.5).
+* The margins at the top of the coil range are small. At 1.1 uH, 1.98 V and
+  ff_cold the tank goes 0.190 V beyond the rail with C_D at the top of its
+  0.05 pF grade, and a C_D of the common 2 % grade would miss the 0.2 V
+  limit there (design notes, section 10.6). The two-trap board misses it
+  (0.209 V) even with C_D nominal.
+* The quadrature sampler's delay moves by up to 0.3 ns from one carrier
+  period to the next, which was seen and not traced (design notes,
+  section 10.4).
 * ngspice has no periodic noise analysis and its devices are silent in
   transient. No figure here is a noise figure, and no noise estimate has
   been made.

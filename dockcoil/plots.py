@@ -57,6 +57,7 @@ def envelope_plot(runs, out):
     record = read_record(folder / "transistors/model_run.dat", ("isup", "icoil", "data"))
     trace = read_trace(folder / "model/trace.txt")
     settle = float((folder / "model/settle.txt").read_text())
+    symbols = len((folder / "model/data.txt").read_text().split())
 
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(record.time * 1e6, record["icoil"] * 1e3, lw=0.4, color="0.6",
@@ -68,7 +69,7 @@ def envelope_plot(runs, out):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("coil current (mA)")
     axis.legend(loc="lower right", fontsize=7)
-    save(figure, out / "plot_envelope.png", "tt, code chosen on the model, 10 PRBS symbols "
+    save(figure, out / "plot_envelope.png", f"tt, code chosen on the model, {symbols} PRBS symbols "
          "(make plots: model bench, extracted core, and the model)")
 
 
