@@ -86,7 +86,7 @@ def link_figures(record, params):
     bpsk = marker_window(record, "bpsk_win", level)
     figures = {}
 
-    # Amplitude and harmonic
+    # Amplitude and harmonics
     steady_start = last_periods(carrier, period, STEADY_PERIODS, "carrier")
     c1 = coil.coefficient(1, steady_start, STEADY_PERIODS)
     if abs(c1) == 0:

@@ -72,12 +72,22 @@ corners (tt: 24, 15 and 8 for 0.9, 1.0 and 1.1 uH). TX_EN must stay low
 until 5 ms after VDD is stable, so that VMID has settled before the tank
 swings.
 
-The board carries four traps and C_D of 5.75 pF +/- 0.05 pF, and VDD and
-VSS each take two pads. The two-trap board of the previous release (C_D of
-6.2 pF +/- 2 %) runs on the same macro. On it the same batch of runs gave
-700.7 uW at tt with random data (0.280 nJ a bit, about 22 uA pp per uW)
+The board parts are listed below, and VDD and VSS each take two pads with
+a 1 nH bond wire apiece.
+
+| Part | Four-trap board | Two-trap board (previous release) |
+|---|---|---|
+| Coil L1 | 1.0 uH (0.9 to 1.1 uH), Q 8 at 20 MHz | the same |
+| Tank capacitor | 39 pF C0G | the same |
+| Traps, 470 nH with Q 30 each | 15.0, 5.39, 2.75 and 1.66 pF (60, 100, 140, 180 MHz) | 15.0 and 5.39 pF (60, 100 MHz) |
+| Trap capacitors | C0G +/- 2 % | the same |
+| Drive capacitor C_D | 5.75 pF C0G +/- 0.05 pF | 6.2 pF C0G +/- 2 % |
+| VMID bypass | 10 nF | the same |
+
+The two-trap board runs on the same macro. On it the batch of runs in the
+design notes (section 10.7) gave 700.7 uW at tt with random data (0.280 nJ a bit, about 22 uA pp per uW)
 and 0.209 V beyond the rail at 1.1 uH, 1.98 V and ff_cold, a miss of the
-0.2 V limit (design notes, section 10.7).
+0.2 V limit.
 
 ## 2. Coil range ends
 
