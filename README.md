@@ -167,30 +167,27 @@ and `doc/layout_cap_bank.png`, made from the built GDS by `make layout-png`.
 
 ## 5. Sign-off time
 
-The whole `.ci/run` of section 6 took 1657 s of wall time on 8 cores,
-while a `make plots` run and the end of the crossings shared the machine
-with it, and its CPU sum was not measured. The macro's configuration took
-855 s for its rows and 603 s for its three planted faults. The table gives
-each bench's runs, each run's span from its first file to its last on the
-busy cores (one ngspice or Icarus thread a run, so the span bounds its
-CPU), and its time-out.
+The whole `.ci/run` of section 6 took 1520 s of wall time on 8 cores and
+6575 s of CPU. The macro's configuration took 765 s for its rows and 592 s
+for its three planted faults. The table gives each bench's runs, each run's
+span from its first file to its last on 8 busy cores (one ngspice or Icarus
+thread a run, so the span bounds its CPU), and its time-out.
 
 | Bench | Runs | Each | In all | Time-out |
 |---|---|---|---|---|
-| link | 9 | 489 to 816 s | 5043 s | 30 min |
-| model | 4 | 174 to 262 s | 804 s | 30 min |
-| trim | 12 | 86 to 115 s | 1169 s | 30 min |
-| driver | 14 | 24 to 40 s | 420 s | 10 min |
-| fsm_flow | 1 | 131 s | 131 s | 15 min |
-| fsm | 1 | 13 s | 13 s | 5 min |
-| bias | 4 | 7 to 8 s | 29 s | 10 min |
+| link | 9 | 386 to 662 s | 4012 s | 30 min |
+| model | 4 | 192 to 270 s | 879 s | 30 min |
+| trim | 12 | 70 to 122 s | 1085 s | 30 min |
+| driver | 14 | 20 to 28 s | 315 s | 10 min |
+| fsm_flow | 1 | 145 s | 145 s | 15 min |
+| fsm | 1 | 15 s | 15 s | 5 min |
+| bias | 4 | 5 to 6 s | 22 s | 10 min |
 | fsm_reset | 1 | 1 s | 1 s | 5 min |
 
 A link run took 250 to 465 s of CPU in the batches of design notes section
-10.7, measured with the shell's time, and 489 to 816 s of span here under
-heavier sharing. The longest span stays within half of the link's
-time-out. The model bench is longer than before because its pattern holds
-12 symbols instead of 10.
+10, measured with the shell's time. The longest span stays within half of
+the link's time-out. The model bench is longer than before because its
+pattern holds 12 symbols instead of 10.
 
 ## 6. Continuous integration
 
@@ -203,7 +200,9 @@ HOME, passed 214 tests and ended SIGNOFF PASS for every configuration, the
 macro's: "SIGNOFF PASS dock_coil: 3 passed; not applicable: logic,
 liberty, arcs, reference, rebuilt, goals", with 19 of 19 rows and its three
 planted faults caught, and output_stage's layout fault caught in its own
-configuration. The pending list is empty.
+configuration. The pending list is empty. The same figures, to the last
+digit, came from an earlier whole run on the same circuits that shared the
+machine with other runs (1657 s of wall time).
 
 ## 7. Use
 
