@@ -132,18 +132,17 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
     for harmonic, level in ((3, H3_DBC), (5, H5_DBC), (7, H7_DBC), (9, H9_DBC)):
         icoil += AMPLITUDE * 10 ** (level / 20) * np.sin(harmonic * OMEGA * time - 1.1 * harmonic)
 
-    # Tank with one spike above and one below the rails
-    tank = 0.9 + 0.5 * np.sin(OMEGA * time)
-    for when, peak in ((top_time, VDD + tank_peaks[0]), (bottom_time, -tank_peaks[1])):
-        base = 0.9 + 0.5 * math.sin(OMEGA * when)
-        tank += np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, peak - base, 0.0])
-    for when, height in tank_steps:
-        tank += np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, height, 0.0])
-
-    # Chip rails bounce with the spikes
     def bump(when, height):
         return np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, height, 0.0])
 
+    # Tank with one spike above and one below the rails
+    tank = 0.9 + 0.5 * np.sin(OMEGA * time)
+    for when, peak in ((top_time, VDD + tank_peaks[0]), (bottom_time, -tank_peaks[1])):
+        tank += bump(when, peak - (0.9 + 0.5 * math.sin(OMEGA * when)))
+    for when, height in tank_steps:
+        tank += bump(when, height)
+
+    # Chip rails bounce with the spikes
     vdd_chip = VDD + bump(top_time, VDD_BUMP)
     for when, depth in vdd_dips:
         vdd_chip -= bump(when, depth)
