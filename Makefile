@@ -31,9 +31,10 @@ clean: rtl-clean layout-clean
 # The coil range ends at the supply end that is hardest for each, at every
 # corner, and the divide-by-2 flop in its other start phase.
 
-.PHONY: sweeps link-l1-low link-l1-high link-late trim-l1-low crossings
+.PHONY: sweeps link-l1-low link-l1-high link-late trim-l1-low link-l1-sweep link-cd-ends \
+        sampler-steps crossings
 
-sweeps: link-l1-low link-l1-high link-late trim-l1-low
+sweeps: link-l1-low link-l1-high link-late trim-l1-low link-l1-sweep link-cd-ends sampler-steps
 
 link-l1-low: rtl
 	signoff sim $(CONFIG) link --corner tt,ss_hot,ss_cold,ff_cold --at l1=0.9u --at vdd=1.62 --out build/sweeps/link_l1_low
@@ -46,6 +47,36 @@ link-late: rtl
 
 trim-l1-low: rtl
 	signoff sim $(CONFIG) trim --corner tt --at l1=0.9u --out build/sweeps/trim_l1_low
+
+# The link across the coil range at every corner and both supply ends,
+# beside the model's code for each case, gathered in one table. A miss is
+# kept in the table, and the target still makes it.
+L1_SWEEP     := 0.90u,0.95u,1.00u,1.05u,1.10u
+L1_SWEEP_OUT := build/sweeps/link_l1
+
+link-l1-sweep: rtl extract
+	signoff sim $(CONFIG) link --corner tt,ss_hot,ss_cold,ff_cold --at l1=$(L1_SWEEP) \
+	    --at vdd=1.62,1.98 --out $(L1_SWEEP_OUT)/link; \
+	signoff sim $(CONFIG) trim --corner tt,ss_hot,ss_cold,ff_cold --at l1=$(L1_SWEEP) \
+	    --at vdd=1.62,1.98 --out $(L1_SWEEP_OUT)/trim; \
+	$(PYTHON) -m dockcoil.sweep_table $(L1_SWEEP_OUT) $(L1_SWEEP_OUT)/table.csv
+
+# C_D at the ends of its tolerance with the other board parts at the
+# crossings' ends: the top at the 1.1 uH end, the bottom at 1.0 uH and
+# ss_hot, where the coil current is least.
+CD_HIGH := --at cd=5.75p --at c_tank=39.78p --at c3=15.3p --at c5=5.498p --at c7=2.805p --at c9=1.6932p
+CD_LOW  := --at cd=5.65p --at c_tank=38.22p --at c3=14.7p --at c5=5.282p --at c7=2.695p --at c9=1.6268p
+
+link-cd-ends: rtl extract
+	signoff sim $(CONFIG) link --corner ff_cold,ss_cold --at l1=1.1u --at vdd=1.98 $(CD_HIGH) \
+	    --out build/sweeps/cd_high; \
+	signoff sim $(CONFIG) link --corner ss_hot --at l1=1.0u --at vdd=1.62 $(CD_LOW) \
+	    --out build/sweeps/cd_low
+
+# The sampler's sweep at the macro benches' own step cap and tolerance
+sampler-steps: rtl extract
+	signoff sim $(CONFIG) quad_sampler --corner tt,ss_hot,ss_cold,ff_cold --at step_cap=0.2n,0.4n \
+	    --at reltol=1e-3 --out build/sweeps/sampler_steps
 
 # ----------------------------------------------------------------------------
 # Corner crossings, recorded in the README

@@ -48,14 +48,17 @@ RDATA   data_s data   50
 .csparam r9        = {r9}
 .csparam cd        = {cd}
 
-.tran 0.4n {t_stop} 0 0.4n
+* step cap
+.param step_cap = 0.4n
+.csparam step_cap_s = {step_cap}
+.csparam t_stop_s   = {t_stop}
 
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 unless told; 7 is the analog default
 set xtrtol=7
 save v(tank) v(drv) i(vcoil)
-run
+tran 0.4n $&t_stop_s 0 $&step_cap_s
 let tank  = v(tank)
 let drv   = v(drv)
 let icoil = i(vcoil)

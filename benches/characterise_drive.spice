@@ -68,7 +68,7 @@ XLTRIM  trim_en vdd vss trim_fsm_load
 .csparam vdd       = {vdd}
 .csparam f_carrier = {f_carrier}
 
-.tran 0.4n 670n 0 0.4n
+.tran 0.1n 670n 0 0.1n
 
 .control
 set num_threads=1

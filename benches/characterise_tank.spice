@@ -131,7 +131,7 @@ XBH     h0 h1 h2 h3 h4 hh th vmid vdd vss cap_bank
 .csparam vdd       = {vdd}
 .csparam f_carrier = {f_carrier}
 
-.tran 0.2n 410n 0 0.2n
+.tran 0.1n 410n 0 0.1n
 
 .control
 set num_threads=1

@@ -57,14 +57,16 @@ CLTRIM  trim_en vss   3f
 .csparam vdd       = {vdd}
 .csparam f_carrier = {f_carrier}
 
-.tran 0.4n 2.1u 0 0.4n
+* step cap
+.param step_cap = 0.4n
+.csparam step_cap_s = {step_cap}
 
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 unless told; 7 is the analog default
 set xtrtol=7
 save v(drv) v(data) v(carrier_win) v(bpsk_win)
-run
+tran 0.4n 2.1u 0 $&step_cap_s
 let drv         = v(drv)
 let data        = v(data)
 let carrier_win = v(carrier_win)

@@ -13,8 +13,25 @@
 .csparam supply    = {vdd}
 .csparam f_carrier = {f_carrier}
 .csparam traps     = {traps}
+.csparam l_bond    = {l_bond}
+.csparam r_bond    = {r_bond}
+.csparam l3        = {l3}
+.csparam c3        = {c3}
+.csparam r3        = {r3}
+.csparam l5        = {l5}
+.csparam c5        = {c5}
+.csparam r5        = {r5}
+.csparam l7        = {l7}
+.csparam c7        = {c7}
+.csparam r7        = {r7}
+.csparam l9        = {l9}
+.csparam c9        = {c9}
+.csparam r9        = {r9}
+.csparam cd        = {cd}
 
-.tran 0.4n 10.5u 0 0.4n
+* step cap
+.param step_cap = 0.1n
+.csparam step_cap_s = {step_cap}
 
 .control
 set num_threads=1
@@ -23,7 +40,8 @@ set xtrtol=7
 save v(tank) v(drv) v(vdd) v(vss) i(vcoil) i(vsup) v(data) v(carrier_win) v(bpsk_win)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(range)
 + i(vdndrv) i(vdpdrv) i(vdntank) i(vdptank)
-run
++ v(trim_en) v(done) v(xdut.zc) v(xdut.pd) v(xdut.xqs.sclk)
+tran 0.4n 10.5u 0 $&step_cap_s
 
 * trimmed code, with gt because a bare greater-than sign redirects output
 meas tran b0 find v(code0) at=10.45u
@@ -48,6 +66,11 @@ let carrier_win = v(carrier_win)
 let bpsk_win    = v(bpsk_win)
 let vdd_chip       = v(vdd)
 let vss_chip       = v(vss)
+let trim_en        = v(trim_en)
+let done           = v(done)
+let zc             = v(xdut.zc)
+let pd             = v(xdut.pd)
+let sclk           = v(xdut.xqs.sclk)
 let clamp_vss_tank = i(vdntank)
 let clamp_vdd_tank = i(vdptank)
 let clamp_vss_drv  = i(vdndrv)
@@ -55,9 +78,25 @@ let clamp_vdd_drv  = i(vdpdrv)
 set wr_singlescale
 set wr_vecnames
 wrdata link.dat tank drv icoil isup data carrier_win bpsk_win vdd_chip vss_chip
-+ clamp_vss_tank clamp_vdd_tank clamp_vss_drv clamp_vdd_drv
++ clamp_vss_tank clamp_vdd_tank clamp_vss_drv clamp_vdd_drv trim_en done zc pd sclk
 echo "vdd $&supply" > link.par
 echo "f_carrier $&f_carrier" >> link.par
 echo "symbol_s 400e-9" >> link.par
 echo "traps $&traps" >> link.par
+echo "l_bond $&l_bond" >> link.par
+echo "r_bond $&r_bond" >> link.par
+echo "l3 $&l3" >> link.par
+echo "c3 $&c3" >> link.par
+echo "r3 $&r3" >> link.par
+echo "l5 $&l5" >> link.par
+echo "c5 $&c5" >> link.par
+echo "r5 $&r5" >> link.par
+echo "l7 $&l7" >> link.par
+echo "c7 $&c7" >> link.par
+echo "r7 $&r7" >> link.par
+echo "l9 $&l9" >> link.par
+echo "c9 $&c9" >> link.par
+echo "r9 $&r9" >> link.par
+echo "cd $&cd" >> link.par
+echo "step_cap $&step_cap_s" >> link.par
 .endc

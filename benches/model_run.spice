@@ -32,20 +32,24 @@ RDATA   data_s data   50
 .csparam supply    = {vdd}
 .csparam f_carrier = {f_carrier}
 
-.tran 0.4n {t_stop} 0 0.4n
+* step cap
+.param step_cap = 0.4n
+.csparam step_cap_s = {step_cap}
+.csparam t_stop_s   = {t_stop}
 
 .control
 set num_threads=1
 * XSPICE drops trtol to 1 unless told; 7 is the analog default
 set xtrtol=7
-save i(vsup) i(vcoil) v(data)
-run
+save i(vsup) i(vcoil) v(data) v(drv)
+tran 0.4n $&t_stop_s 0 $&step_cap_s
 let isup  = -i(vsup)
 let icoil = i(vcoil)
 let data  = v(data)
+let drv   = v(drv)
 set wr_singlescale
 set wr_vecnames
-wrdata model_run.dat isup icoil data
+wrdata model_run.dat isup icoil data drv
 echo "vdd $&supply" > model_run.par
 echo "f_carrier $&f_carrier" >> model_run.par
 .endc

@@ -196,12 +196,12 @@ def window_marker(time, start, stop, level):
     return np.where((time >= start) & (time <= stop), level, 0.0)
 
 
-def duty(record, vdd, start):
+def duty(record, vdd, frequency, start):
     """DRV duty at mid-swing by the driver bench's own rule."""
     drv = record["drv"]
     marker = window_marker(record.time, start, record.stop, vdd)
     figures = driver_figures(Record(record.time, {"drv": drv, "carrier_win": marker}),
-                             {"vdd": vdd})
+                             {"vdd": vdd, "f_carrier": frequency})
     return figures["duty_pct"] / 100
 
 
@@ -313,7 +313,7 @@ def drive_figures(record, params):
         raise InputError("DRV rises more than a CLK40 period after its edge")
     t_sample = delays(record.time, record["drv"], record["sclk"], middle, (1, 1),
                       DRIVE_START, stop, period)
-    return {"duty": duty(record, vdd, DRIVE_START),
+    return {"duty": duty(record, vdd, params["f_carrier"], DRIVE_START),
             "t_edge": edge_time(record.time, record["drv"], vdd, DRIVE_START, stop),
             "t_drv": float(np.mean(t_drv)),
             "t_sample": float(np.mean(t_sample))}

@@ -16,17 +16,34 @@ RECOVERY_SHARE    = 0.8
 HARMONICS         = (3, 5, 7, 9)
 DUTY_SKIP_PERIODS = 2
 TRIM_PERIODS      = 10
+SETTLED_SHARE     = 0.01
+
+# A DRV half period counts as odd when it is this far from half a carrier
+# period: a missed toggle of the divide-by-2 flop gives a whole period, and
+# the duty limit moves a half period by under 1 ns.
+HALF_PERIOD_SLACK = 2.5e-9
+
+# A PD vote is judged only where no ZC crossing falls within this window
+# about the SCLK crossing and ZC sits within LOGIC_SHARE of a rail. The
+# quad_sampler bench puts the flop's decision 0.16 ns before to 0.00 ns
+# after SCLK over the corners, with no offset read both ways, so the window
+# holds that span with about 0.15 ns on either side.
+PD_GUARD    = (-0.3e-9, 0.15e-9)
+LOGIC_SHARE = 0.2
+
+# The FSM takes 5 votes for each of the 5 bits.
+SEARCH_VOTES = 25
 
 LINK_COLUMNS   = ("tank", "drv", "icoil", "isup", "data", "carrier_win", "bpsk_win",
                   "vdd_chip", "vss_chip", "clamp_vss_tank", "clamp_vdd_tank",
-                  "clamp_vss_drv", "clamp_vdd_drv")
-LINK_PARAMS    = ("vdd", "f_carrier", "symbol_s", "traps")
+                  "clamp_vss_drv", "clamp_vdd_drv", "trim_en", "done", "zc", "pd", "sclk")
 DRIVER_COLUMNS = ("drv", "data", "carrier_win", "bpsk_win")
 DRIVER_PARAMS  = ("vdd", "f_carrier")
 TRAP_HARMONICS = (3, 5, 7, 9)
 PATH_PARAMS    = (("vdd", "f_carrier", "l_bond", "r_bond", "traps")
                   + tuple(f"{part}{harmonic}" for harmonic in TRAP_HARMONICS for part in "lcr")
                   + ("cd",))
+LINK_PARAMS    = PATH_PARAMS + ("symbol_s",)
 
 
 def wrap_degrees(angle):
@@ -44,6 +61,79 @@ def last_periods(window, period, count, what):
     if whole_periods(start, stop, period) < count:
         raise InputError(f"{what} window is shorter than {count} periods")
     return stop - count * period
+
+
+# ==========================================================================
+# Decisions that the time step can get wrong
+# ==========================================================================
+
+def odd_half_periods(time, drv, level, start, stop, half):
+    """DRV half periods in the window more than HALF_PERIOD_SLACK from half,
+    and the number judged. The spans from the window's start to the first
+    crossing and from the last crossing to its stop are judged as well, so a
+    DRV that stops toggling counts."""
+    times, _ = crossings(time, drv, level)
+    inside = times[(times >= start) & (times <= stop)]
+    if inside.size < 3:
+        raise InputError("DRV has fewer than two whole half periods in the window")
+    halves = np.diff(inside)
+    odd = int(np.count_nonzero(np.abs(halves - half) > HALF_PERIOD_SLACK))
+    odd += int(inside[0] - start > half + HALF_PERIOD_SLACK)
+    odd += int(stop - inside[-1] > half + HALF_PERIOD_SLACK)
+    return odd, int(halves.size)
+
+
+def pd_votes(record, level, start, stop, period, guard=PD_GUARD):
+    """PD read half a period after each SCLK rising crossing in the window
+    against ZC at that crossing. Returns the misreads, the votes judged and
+    the votes left out because ZC crossed within guard or sat between the
+    logic levels. A PD between the logic levels is a misread."""
+    edges, sense = crossings(record.time, record["sclk"], level)
+    edges = edges[(sense > 0) & (edges >= start) & (edges <= stop)
+                  & (edges + period / 2 <= record.stop)]
+    if edges.size == 0:
+        raise InputError("no SCLK rising edge in the search window")
+    zc_times, _ = crossings(record.time, record["zc"], level)
+    low, high = 2 * level * LOGIC_SHARE, 2 * level * (1 - LOGIC_SHARE)
+    zc = record.at("zc", edges)
+    pd = record.at("pd", edges + period / 2)
+    misreads = judged = 0
+    for edge, sampled, read in zip(edges, zc, pd):
+        near = (zc_times >= edge + guard[0]) & (zc_times <= edge + guard[1])
+        if near.any() or low < sampled < high:
+            continue
+        judged += 1
+        misreads += int(low < read < high or (read > level) != (sampled > level))
+    return misreads, judged, int(edges.size) - judged
+
+
+# ==========================================================================
+# Residual phase
+# ==========================================================================
+
+def settle_change(record, frequency, stop, periods=TRIM_PERIODS):
+    """Relative change of the tank fundamental over the last periods
+    against the same number before them."""
+    tank = Spectrum(record.time, record["tank"], frequency)
+    span = periods / frequency
+    last = abs(tank.coefficient(1, stop - span, periods))
+    before = abs(tank.coefficient(1, stop - 2 * span, periods))
+    if before == 0:
+        raise InputError("tank has no fundamental")
+    return last / before - 1
+
+
+def residual_phase(record, params, stop, periods=TRIM_PERIODS):
+    """Tank against the Norton current of the drive path, by the trim
+    bench's rule, over the last periods."""
+    frequency = params["f_carrier"]
+    start = stop - periods / frequency
+    tank = Spectrum(record.time, record["tank"], frequency).coefficient(1, start, periods)
+    drive = Spectrum(record.time, record["drv"], frequency).coefficient(1, start, periods)
+    norton = drive / path_impedance(params)
+    if abs(tank) == 0 or abs(norton) == 0:
+        raise InputError("tank or DRV has no fundamental")
+    return wrap_degrees(math.degrees(np.angle(tank) - np.angle(norton)))
 
 
 # ==========================================================================
@@ -167,6 +257,28 @@ def link_figures(record, params):
     figures["energy_nj"] = power * symbol * 1e9
     figures["carrier_power_uw"] = supply.mean(steady_start, STEADY_PERIODS) * 1e6
     figures["traps"] = int(params["traps"])
+
+    # In-circuit search, its code judged in the steady carrier as the trim
+    # bench judges a code. The settle change is printed rather than raised,
+    # so that a search that ends off resonance still shows its phase.
+    change = settle_change(record, params["f_carrier"], carrier[1])
+    signed = residual_phase(record, params, carrier[1])
+    figures["trim_phase_deg"] = abs(signed)
+    figures["trim_phase_signed_deg"] = signed
+    figures["trim_settle_pct"] = abs(change) * 100
+
+    # Votes and DRV half periods during the search
+    search = (marker_window(record, "trim_en", level)[0], marker_window(record, "done", level)[0])
+    if search[1] <= search[0]:
+        raise InputError("DONE rises before TRIM_EN")
+    misreads, judged, left_out = pd_votes(record, level, *search, period)
+    if judged < SEARCH_VOTES:
+        raise InputError(f"only {judged} PD votes could be judged in the search")
+    figures["pd_misreads"] = misreads
+    figures["pd_votes"] = judged
+    figures["pd_votes_left_out"] = left_out
+    figures["search_odd_halves"], figures["search_halves"] = odd_half_periods(
+        record.time, record["drv"], level, *search, period / 2)
     return figures
 
 
@@ -198,7 +310,13 @@ def driver_figures(record, params):
     if after.size < 2:
         raise InputError("DRV has fewer than two crossings after the carrier starts")
     pulses = np.diff(after)
-    return {"duty_pct": duty * 100, "min_pulse_ns": float(np.min(pulses)) * 1e9}
+
+    # Missed or extra toggles in the carrier, where no reversal is sent
+    period = 1 / params["f_carrier"]
+    odd, judged = odd_half_periods(record.time, record["drv"], level,
+                                   start + DUTY_SKIP_PERIODS * period, stop, period / 2)
+    return {"duty_pct": duty * 100, "min_pulse_ns": float(np.min(pulses)) * 1e9,
+            "carrier_odd_halves": odd, "carrier_halves": judged}
 
 
 # ==========================================================================

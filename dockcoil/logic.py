@@ -8,18 +8,15 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from . import model
+from .process import FSM_SOURCES, HD_DEFINES, environment_path, kit_models, run
+from .report import print_figures
 from .waveform import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
-
-HD_VERILOG  = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
-HD_MODELS   = ("primitives.v", "sky130_fd_sc_hd.v")
-HD_DEFINES  = ("-DFUNCTIONAL", "-DUNIT_DELAY=")
-FSM_SOURCES = ("rtl/trim_fsm.sv",)
 
 RESET_BENCH   = "benches/fsm_reset_tb.sv"
 RESET_TIMEOUT = 300
@@ -35,45 +32,8 @@ SLACK_LIMIT_NS = 1e3
 
 
 # ==========================================================================
-# Processes
+# Run folder
 # ==========================================================================
-
-def run(command, folder, timeout, log=None, env=None):
-    """Run a command, return its standard output, raise on failure."""
-    try:
-        result = subprocess.run(command, cwd=folder, env=env, timeout=timeout,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, errors="replace")
-    except subprocess.TimeoutExpired:
-        raise InputError(f"{command[0]} timed out after {timeout} s") from None
-    except OSError as error:
-        raise InputError(f"{command[0]}: {error}") from None
-    if log is not None:
-        Path(log).write_text(result.stdout)
-    if result.returncode != 0:
-        tail = "\n".join(result.stdout.splitlines()[-20:])
-        raise InputError(f"{command[0]} exited with {result.returncode}\n{tail}")
-    return result.stdout
-
-
-def environment_path(name):
-    value = os.environ.get(name)
-    if not value:
-        raise InputError(f"{name} is not set")
-    path = Path(value)
-    if not path.is_dir():
-        raise InputError(f"{name}: no such folder {path}")
-    return path
-
-
-def kit_models():
-    folder = environment_path("PDK_ROOT") / HD_VERILOG
-    models = [folder / name for name in HD_MODELS]
-    for model in models:
-        if not model.is_file():
-            raise InputError(f"{model}: no such file")
-    return models
-
 
 def output_folder(default):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / default)
@@ -174,7 +134,6 @@ def parse_fsm(text):
 
 
 def fsm_bench(folder):
-    from . import model
     image = model.build(folder, "fsm_tb", FSM_BENCH)
     output = run(["vvp", "-n", str(image), f"+params={ROOT / FSM_PARAMS}"], folder,
                  FSM_TIMEOUT, log=folder / "vvp.log")
@@ -283,12 +242,6 @@ COMMANDS = {
 }
 
 
-def format_value(value):
-    if isinstance(value, int):
-        return str(value)
-    return format(float(value), ".6g")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dockcoil.logic")
     parser.add_argument("command", choices=sorted(COMMANDS))
@@ -299,8 +252,7 @@ def main(argv=None):
     except (InputError, OSError) as error:
         print(f"dockcoil.logic {arguments.command}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(results)
     return 0
 
 

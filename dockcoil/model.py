@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from . import logic
+from . import process
 from .waveform import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,10 +26,10 @@ def build(folder, top="model_run", top_file=RUNNER):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / f"{top}.vvp"
-    sources = [ROOT / name for name in MODEL_SOURCES + list(logic.FSM_SOURCES) + [top_file]]
-    command = (["iverilog", "-g2012", "-Wall", *logic.HD_DEFINES, "-s", top, "-o", str(output)]
-               + [str(path) for path in sources + logic.kit_models()])
-    logic.run(command, folder, BUILD_SECONDS, log=folder / f"{top}.build.log")
+    sources = [ROOT / name for name in MODEL_SOURCES + list(process.FSM_SOURCES) + [top_file]]
+    command = (["iverilog", "-g2012", "-Wall", *process.HD_DEFINES, "-s", top, "-o", str(output)]
+               + [str(path) for path in sources + process.kit_models()])
+    process.run(command, folder, BUILD_SECONDS, log=folder / f"{top}.build.log")
     if not output.is_file():
         raise InputError(f"iverilog wrote no {output}")
     return output
@@ -70,7 +70,7 @@ def run(vvp, folder, params, mode, log_name=None, **values):
     folder = Path(folder)
     arguments = ["vvp", "-n", str(vvp), f"+params={params}", f"+mode={mode}"] + plusargs(values)
     log = folder / (log_name or f"model_{mode}.log")
-    output = logic.run(arguments, folder, RUN_SECONDS, log=log)
+    output = process.run(arguments, folder, RUN_SECONDS, log=log)
     if "FATAL" in output:
         raise InputError(f"model run {mode} failed, see {log}")
     return parse_figures(output), output

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import characterise, model, transistor_runs
-from .post import format_value
+from .report import print_figures
 from .waveform import InputError
 
 
@@ -71,7 +71,9 @@ def model_bench(folder):
             "transistor_power_uw": transistors["power_uw"],
             "model_coil_pp_ma": figures["coil_pp_ma"],
             "transistor_coil_pp_ma": transistors["coil_pp_ma"],
-            "code": code}
+            "code": code,
+            "carrier_odd_halves": transistors["carrier_odd_halves"],
+            "carrier_halves": transistors["carrier_halves"]}
 
 
 # ==========================================================================
@@ -91,7 +93,9 @@ def trim_bench(folder):
             "trim_range": trim["trim_range"],
             "model_phase_deg": trim["phase_signed_deg"],
             "model_best_code": trim["best_code"],
-            "coil_pp_ma": transistors["coil_pp_ma"]}
+            "coil_pp_ma": transistors["coil_pp_ma"],
+            "carrier_odd_halves": transistors["carrier_odd_halves"],
+            "carrier_halves": transistors["carrier_halves"]}
 
 
 BENCHES = {"model": model_bench, "trim": trim_bench}
@@ -106,8 +110,7 @@ def main(argv=None):
     except (InputError, RuntimeError, OSError, KeyError, ValueError) as error:
         print(f"dockcoil.model_bench {arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(results)
     return 0
 
 

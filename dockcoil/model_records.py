@@ -14,6 +14,10 @@ from .transistor_runs import prbs7
 from .waveform import InputError
 
 L1_STEPS = np.linspace(0.9e-6, 1.1e-6, 11)
+
+# The PD decision is centred on the mean residual phase of the search over
+# this many coils across the range.
+CENTRE_STEPS = np.linspace(0.9e-6, 1.1e-6, 41)
 SUPPLY_STEPS = np.linspace(1.62, 1.98, 7)
 PRBS_SYMBOLS = 1000
 PRBS_SEED = 0b1011010
@@ -47,9 +51,9 @@ def board_with(changes):
 # Records
 # ==========================================================================
 
-def coil_sweep(vvp, folder, params, board):
+def coil_sweep(vvp, folder, params, board, steps=L1_STEPS):
     rows = []
-    for inductance in L1_STEPS:
+    for inductance in steps:
         values = dict(board, l1=float(inductance))
         figures, _ = model.run(vvp, folder, params, "trim", log_name="l1.log", **values)
         overswing = figures["tank_v"] + figures["vdd"] / 2 - figures["vdd"]
@@ -97,7 +101,15 @@ def supply_sweep(vvp, folder, params, board, code):
     return rows
 
 
-RECORDS = ("l1", "codes", "prbs", "supply")
+def centre(vvp, folder, params, board):
+    rows = coil_sweep(vvp, folder, params, board, CENTRE_STEPS)
+    phases = [row["phase_deg"] for row in rows]
+    print(f"centre: mean residual phase {np.mean(phases):+.2f} deg, "
+          f"{min(phases):+.2f} to {max(phases):+.2f} deg over {len(rows)} coils")
+    return rows
+
+
+RECORDS = ("l1", "codes", "prbs", "supply", "centre")
 
 
 def main(argv=None):
@@ -127,6 +139,8 @@ def main(argv=None):
                 rows = code_table(vvp, out, params, board)
             elif record == "prbs":
                 rows = long_prbs(vvp, out, params, board, code)
+            elif record == "centre":
+                rows = centre(vvp, out, params, board)
             else:
                 rows = supply_sweep(vvp, out, params, board, code)
             write_table(out / f"{record}.csv", rows)

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import figures
+from .report import print_figures
 from .waveform import InputError, read_params, read_record
 
 BENCHES = {
@@ -24,12 +25,6 @@ def evaluate(bench, folder):
     return compute(record, params)
 
 
-def format_value(value):
-    if isinstance(value, (bool, int)):
-        return str(int(value))
-    return format(float(value), ".9g")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dockcoil.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -41,8 +36,7 @@ def main(argv=None):
     except (InputError, OSError, UnicodeDecodeError) as error:
         print(f"dockcoil.post {arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(results)
     return 0
 
 

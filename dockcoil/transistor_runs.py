@@ -2,13 +2,13 @@
 # transistor_runs.py    Whole-macro runs beside the driver model
 # ==========================================================================
 
-import math
 from pathlib import Path
 
 import numpy as np
 
 from .characterise import run_deck, write_deck
-from .figures import PATH_PARAMS, STEADY_PERIODS, TRIM_PERIODS, path_impedance, wrap_degrees
+from .figures import (DUTY_SKIP_PERIODS, PATH_PARAMS, SETTLED_SHARE, STEADY_PERIODS, TRIM_PERIODS,
+                      odd_half_periods, residual_phase, settle_change)
 from .waveform import EDGE_SLACK, InputError, Spectrum, read_params, read_record, whole_periods
 
 # --------------------------------------------------------------------------
@@ -27,7 +27,6 @@ RESET_EDGES   = 4
 SETTLE_EDGES  = 32
 SYMBOL_EDGES  = 16
 CODE_BITS     = 5
-SETTLED_SHARE = 0.01
 
 # From the operating point a tuned tank's envelope closes on its final value
 # with 2Q/omega, about 120 ns, so the 1 % check between the last two 10-period
@@ -41,7 +40,7 @@ APPLY_STOP    = 1.7e-6
 PATTERN_SEED    = 0b1110110
 PATTERN_SYMBOLS = 12
 
-MODEL_COLUMNS = ("isup", "icoil", "data")
+MODEL_COLUMNS = ("isup", "icoil", "data", "drv")
 APPLY_COLUMNS = ("tank", "drv", "icoil")
 MODEL_PARAMS  = ("vdd", "f_carrier")
 
@@ -112,6 +111,13 @@ def window_power_uw(record, vdd, frequency, start, stop):
     return supply.mean(start, periods) * 1e6
 
 
+def carrier_halves(record, vdd, frequency, stop):
+    """Odd DRV half periods of the carrier from reset release to stop,
+    skipping its first periods as the duty cycle does."""
+    start = RESET_RELEASE + DUTY_SKIP_PERIODS / frequency
+    return odd_half_periods(record.time, record["drv"], vdd / 2, start, stop, 0.5 / frequency)
+
+
 def check_data(record, bits, first_change, vdd):
     """DATA in the record must carry exactly the bits, read mid-symbol."""
     symbol = SYMBOL_EDGES * CLOCK_PERIOD
@@ -119,31 +125,6 @@ def check_data(record, bits, first_change, vdd):
     read = (record.at("data", middles) > vdd / 2).astype(int).tolist()
     if read != list(bits):
         raise InputError(f"DATA carries {read}, not the pattern {list(bits)}")
-
-
-def settle_change(record, frequency, stop, periods=TRIM_PERIODS):
-    """Relative change of the tank fundamental over the last periods
-    against the same number before them."""
-    tank = Spectrum(record.time, record["tank"], frequency)
-    span = periods / frequency
-    last = abs(tank.coefficient(1, stop - span, periods))
-    before = abs(tank.coefficient(1, stop - 2 * span, periods))
-    if before == 0:
-        raise InputError("tank has no fundamental")
-    return last / before - 1
-
-
-def residual_phase(record, params, stop, periods=TRIM_PERIODS):
-    """Tank against the Norton current of the drive path, by the trim
-    bench's rule, over the last periods."""
-    frequency = params["f_carrier"]
-    start = stop - periods / frequency
-    tank = Spectrum(record.time, record["tank"], frequency).coefficient(1, start, periods)
-    drive = Spectrum(record.time, record["drv"], frequency).coefficient(1, start, periods)
-    norton = drive / path_impedance(params)
-    if abs(tank) == 0 or abs(norton) == 0:
-        raise InputError("tank or DRV has no fundamental")
-    return wrap_degrees(math.degrees(np.angle(tank) - np.angle(norton)))
 
 
 # ==========================================================================
@@ -172,8 +153,10 @@ def power_figures(folder, bits, bpsk_start, stop):
     frequency = params["f_carrier"]
     if (bpsk_start - RESET_RELEASE) * frequency < STEADY_PERIODS - EDGE_SLACK:
         raise InputError("carrier window is shorter than its steady periods")
+    odd, judged = carrier_halves(record, params["vdd"], frequency, bpsk_start)
     return {"power_uw": window_power_uw(record, params["vdd"], frequency, bpsk_start, bpsk_stop),
-            "coil_pp_ma": coil_pp_ma(record, frequency, bpsk_start)}
+            "coil_pp_ma": coil_pp_ma(record, frequency, bpsk_start),
+            "carrier_odd_halves": odd, "carrier_halves": judged}
 
 
 def power_run(folder, code, symbols=PATTERN_SYMBOLS, seed=PATTERN_SEED):
@@ -208,8 +191,10 @@ def apply_figures(folder, stop):
         raise InputError(f"tank not settled: its amplitude moved {change * 100:.2f} % "
                          f"over the last {TRIM_PERIODS} periods")
     signed = residual_phase(record, params, end)
+    odd, judged = carrier_halves(record, params["vdd"], frequency, end)
     return {"phase_deg": abs(signed), "phase_signed_deg": signed,
-            "coil_pp_ma": coil_pp_ma(record, frequency, end), "settle_pct": change * 100}
+            "coil_pp_ma": coil_pp_ma(record, frequency, end), "settle_pct": change * 100,
+            "carrier_odd_halves": odd, "carrier_halves": judged}
 
 
 def apply_run(folder, code, stop=APPLY_STOP):

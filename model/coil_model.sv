@@ -37,7 +37,7 @@ module coil_model
     real l9        = 470.0e-9;
     real c9        = 1.66e-12;
     real q9        = 30.0;
-    real cd        = 5.75e-12;
+    real cd        = 5.7e-12;
     real l_bond    = 1.0e-9;
     real r_bond    = 0.05;
     real c_board   = 1.0e-12;

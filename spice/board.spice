@@ -26,7 +26,7 @@
 .param l9        = 470n
 .param c9        = 1.66p
 .param q9        = 30
-.param cd        = 5.75p
+.param cd        = 5.7p                 $ C0G, tolerance code A (+/- 0.05 pF)
 .param l_bond    = 1n
 .param r_bond    = 0.05
 .param c_pad     = 1p

@@ -33,9 +33,11 @@ def two_level(time, edges, initial=0.0):
     return np.interp(time, knots, values), np.array(knots)
 
 
-def build_driver(folder, duty=0.48, early=0.30, pulses=(), glitch=True, carrier=True):
+def build_driver(folder, duty=0.48, early=0.30, pulses=(), glitch=True, carrier=True,
+                 skip=None):
     """Square DRV from 50 ns, early periods at their own duty, then a high
-    and a low pulse."""
+    and a low pulse. skip drops the edge nearest that time, as a missed
+    toggle does."""
     edges = []
     if glitch:
         edges += [20e-9, 23e-9]
@@ -43,6 +45,8 @@ def build_driver(folder, duty=0.48, early=0.30, pulses=(), glitch=True, carrier=
         rise = 50e-9 + index * PERIOD
         share = early if rise < CARRIER[0] + 2 * PERIOD else duty
         edges += [rise, rise + share * PERIOD]
+    if skip is not None:
+        edges.remove(min(edges, key=lambda edge: abs(edge - skip)))
     level_time = edges[-1] + 40e-9
     if pulses:
         for width in (*pulses, 40e-9):
@@ -95,6 +99,29 @@ def test_min_pulse_of_carrier(tmp_path):
     assert figures["min_pulse_ns"] == pytest.approx(0.30 * PERIOD * 1e9, abs=0.01)
 
 
+def test_carrier_half_periods_clean(tmp_path):
+    build_driver(tmp_path, duty=0.48, early=0.48)
+    figures = evaluate("driver", tmp_path)
+    assert figures["carrier_odd_halves"] == 0
+    # crossings from two periods into the window to its end, 24 and 26 ns apart
+    assert figures["carrier_halves"] == 6
+
+
+@pytest.mark.parametrize("skip", [0.25e-6, 0.35e-6])
+def test_carrier_missed_toggle(tmp_path, skip):
+    # One edge gone gives one half period of a whole period, wherever it is.
+    build_driver(tmp_path, duty=0.48, early=0.48, skip=skip)
+    figures = evaluate("driver", tmp_path)
+    assert figures["carrier_odd_halves"] == 1
+
+
+def test_carrier_odd_duty_before_the_skip(tmp_path):
+    # The early 30 % periods before the skipped ones are not counted, the
+    # one that ends inside the counted span is.
+    build_driver(tmp_path, duty=0.48, early=0.30)
+    assert evaluate("driver", tmp_path)["carrier_odd_halves"] == 1
+
+
 # ==========================================================================
 # Bad inputs
 # ==========================================================================
@@ -111,7 +138,8 @@ def test_cli(tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0, result.stderr
-    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["duty_pct", "min_pulse_ns"]
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
+        "duty_pct", "min_pulse_ns", "carrier_odd_halves", "carrier_halves"]
 
     (tmp_path / "driver.par").write_text(f"vdd {VDD}\n")
     result = subprocess.run(command + [str(tmp_path)], cwd=ROOT, capture_output=True, text=True)

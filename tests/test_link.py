@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from dockcoil.figures import odd_half_periods
 from dockcoil.post import evaluate
 from dockcoil.waveform import InputError
 
@@ -34,6 +35,14 @@ I_EARLY   = 2.5e-3
 VDD_BUMP  = 0.04
 VSS_BUMP  = -0.03
 C_CLAMP   = 5e-15
+SEARCH    = (0.15e-6, 1.95e-6)
+SCLK_FIRST = 0.2e-6
+ZC_OFFSET = 3e-9
+
+# Only C_D, lossless traps left out: the Norton current leads DRV by 90 degrees
+CAPACITOR_ONLY = dict(l_bond=0.0, r_bond=0.0, traps=0, l3=0.0, c3=15e-12, r3=0.0,
+                      l5=0.0, c5=5.39e-12, r5=0.0, l7=0.0, c7=2.75e-12, r7=0.0,
+                      l9=0.0, c9=1.66e-12, r9=0.0, cd=6.2e-12)
 
 
 # ==========================================================================
@@ -100,7 +109,15 @@ def expected_recovery(piece):
 
 def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0.05),
                tail=60e-9, bpsk_marker=True, coil_lead=0.0, clamp_pulses=None,
-               spike_times=(0.3e-6, 0.7e-6), tank_steps=(), vdd_dips=()):
+               spike_times=(0.3e-6, 0.7e-6), tank_steps=(), vdd_dips=(), trim_lead=4.0,
+               tank_growth=0.0, zc_offsets=None, pd_flips=(), pd_middle=(), drv_skip=None,
+               done=SEARCH[1]):
+    """Synthetic link record. The tank leads the drive path's Norton current
+    by trim_lead degrees and grows by tank_growth over the carrier's last 20
+    periods. In the search each SCLK edge meets a ZC fall at its offset (3 ns
+    alternately late and early unless given), PD follows ZC except at the
+    votes in pd_flips and sits at mid-supply at those in pd_middle, and
+    drv_skip drops the DRV edge nearest that time."""
     coil_bits = bits if coil_bits is None else coil_bits
     start = CARRIER[1]
     bpsk_stop = start + len(bits) * SYMBOL + 10e-9
@@ -120,9 +137,39 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
     top_time, bottom_time = spike_times
     clamp_pulses = clamp_pulses or {}
     pulse_knots = [when + offset for when, _ in clamp_pulses.values() for offset in (-1e-9, 0, 1e-9)]
+
+    # Square DRV rising at every period, the sampler's clock and its votes
+    drv_edges = list(np.arange(0.0, stop, PERIOD / 2)[1:])
+    if drv_skip is not None:
+        drv_edges.remove(min(drv_edges, key=lambda edge: abs(edge - drv_skip)))
+    sclk_rises = np.arange(SCLK_FIRST, SEARCH[1], PERIOD)
+    if zc_offsets is None:
+        zc_offsets = [ZC_OFFSET * (-1) ** (index + 1) for index in range(sclk_rises.size)]
+    zc_falls = sclk_rises + np.array(zc_offsets)
+    pd_levels = [VDD * (offset > 0) for offset in zc_offsets]
+    for index in pd_flips:
+        pd_levels[index] = VDD - pd_levels[index]
+    for index in pd_middle:
+        pd_levels[index] = VDD / 2
+    pd_times, pd_values = [0.0], [0.0]
+    for when, level in zip(sclk_rises + 0.4e-9, pd_levels):
+        pd_times += [when - EDGE / 2, when + EDGE / 2]
+        pd_values += [pd_values[-1], level]
+    pd_times.append(stop)
+    pd_values.append(pd_values[-1])
+    two_level = {"drv": ramp_knots(drv_edges, 0.0, VDD, VDD, stop),
+                 "sclk": ramp_knots(sorted([*sclk_rises, *(sclk_rises + PERIOD / 2)]), 0.0, VDD,
+                                    0.0, stop),
+                 "zc": ramp_knots(sorted([*zc_falls, *(zc_falls + PERIOD / 2)]), 0.0, VDD, VDD,
+                                  stop),
+                 "pd": (np.array(pd_times), np.array(pd_values)),
+                 "trim_en": ramp_knots([SEARCH[0]], 0.0, VDD, 0.0, stop),
+                 "done": ramp_knots([done], 0.0, VDD, 0.0, stop)}
+
     time = np.unique(np.concatenate((time, data_knots[0], carrier_knots[0], bpsk_knots[0],
                                      [top_time, bottom_time, stop], pulse_knots,
-                                     [when for when, _ in (*tank_steps, *vdd_dips)])))
+                                     [when for when, _ in (*tank_steps, *vdd_dips)],
+                                     *(knots[0] for knots in two_level.values()))))
 
     # Coil current, smaller early in the carrier window
     pieces = amplitude_pieces(coil_bits, taus, start, coil_lead)
@@ -135,10 +182,13 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
     def bump(when, height):
         return np.interp(time, [when - 2e-9, when, when + 2e-9], [0.0, height, 0.0])
 
-    # Tank with one spike above and one below the rails
-    tank = 0.9 + 0.5 * np.sin(OMEGA * time)
+    # Tank leading the Norton current, with one spike above and one below
+    # the rails
+    lead = math.pi / 2 + math.radians(trim_lead)
+    growth = 1 + tank_growth * np.clip((time - (CARRIER[1] - 20 * PERIOD)) / (20 * PERIOD), 0, 1)
+    tank = 0.9 + 0.5 * growth * np.sin(OMEGA * time + lead)
     for when, peak in ((top_time, VDD + tank_peaks[0]), (bottom_time, -tank_peaks[1])):
-        tank += bump(when, peak - (0.9 + 0.5 * math.sin(OMEGA * when)))
+        tank += bump(when, peak - (0.9 + 0.5 * math.sin(OMEGA * when + lead)))
     for when, height in tank_steps:
         tank += bump(when, height)
 
@@ -166,7 +216,7 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
 
     columns = {
         "tank": tank,
-        "drv": 0.9 + 0.9 * np.sin(OMEGA * time),
+        "drv": np.interp(time, *two_level["drv"]),
         "icoil": icoil,
         "isup": isup,
         "data": np.interp(time, *data_knots),
@@ -175,9 +225,12 @@ def build_link(folder, bits, coil_bits=None, taus=(118e-9,), tank_peaks=(0.15, 0
         "vdd_chip": vdd_chip,
         "vss_chip": vss_chip,
         **clamps,
+        **{name: np.interp(time, *two_level[name])
+           for name in ("trim_en", "done", "zc", "pd", "sclk")},
     }
     write(folder / "link.dat", time, columns)
-    (folder / "link.par").write_text(f"vdd {VDD}\nf_carrier {FREQUENCY:g}\nsymbol_s {SYMBOL:g}\ntraps 4\n")
+    params = {"vdd": VDD, "f_carrier": FREQUENCY, "symbol_s": SYMBOL, **CAPACITOR_ONLY}
+    (folder / "link.par").write_text("".join(f"{name} {value:g}\n" for name, value in params.items()))
     return pieces
 
 
@@ -313,6 +366,87 @@ def test_no_reversal(tmp_path):
         evaluate("link", tmp_path)
 
 
+# ==========================================================================
+# In-circuit search
+# ==========================================================================
+
+# Spikes in the BPSK window leave the carrier's last periods clean.
+QUIET = dict(spike_times=(1.25e-6, 1.35e-6))
+
+
+@pytest.mark.parametrize("lead", [7.5, -13.0])
+def test_trim_phase_sign(tmp_path, lead):
+    build_link(tmp_path, [0, 1, 0], trim_lead=lead, **QUIET)
+    figures = evaluate("link", tmp_path)
+    assert figures["trim_phase_signed_deg"] == pytest.approx(lead, abs=0.1)
+    assert figures["trim_phase_deg"] == pytest.approx(abs(lead), abs=0.1)
+    assert figures["trim_settle_pct"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_trim_unsettled_tank(tmp_path):
+    # a linear rise of 4 % over 20 periods: 1.03 against 1.01 on average
+    build_link(tmp_path, [0, 1, 0], tank_growth=0.04, **QUIET)
+    figures = evaluate("link", tmp_path)
+    assert figures["trim_settle_pct"] == pytest.approx((1.03 / 1.01 - 1) * 100, rel=0.03)
+
+
+def test_votes_all_right(tmp_path):
+    build_link(tmp_path, [0, 1, 0])
+    figures = evaluate("link", tmp_path)
+    assert (figures["pd_misreads"], figures["pd_votes"], figures["pd_votes_left_out"]) == (0, 35, 0)
+    assert figures["search_odd_halves"] == 0
+    assert figures["search_halves"] == pytest.approx((SEARCH[1] - SEARCH[0]) / PERIOD * 2, abs=1)
+
+
+@pytest.mark.parametrize("flips", [(2,), (0, 34)])
+def test_votes_misread(tmp_path, flips):
+    # votes read against ZC, the first and the last among them
+    build_link(tmp_path, [0, 1, 0], pd_flips=flips)
+    assert evaluate("link", tmp_path)["pd_misreads"] == len(flips)
+
+
+def test_votes_near_the_edge_left_out(tmp_path):
+    # ZC falls inside the flop's window at three votes, two read against it;
+    # a vote 0.8 ns away read against it is still a misread.
+    offsets = [ZC_OFFSET * (-1) ** (index + 1) for index in range(35)]
+    offsets[4], offsets[5], offsets[6], offsets[9] = 0.1e-9, -0.25e-9, 0.1e-9, 0.8e-9
+    build_link(tmp_path, [0, 1, 0], zc_offsets=offsets, pd_flips=(4, 5, 9))
+    figures = evaluate("link", tmp_path)
+    assert (figures["pd_misreads"], figures["pd_votes"], figures["pd_votes_left_out"]) == (1, 32, 3)
+
+
+def test_votes_undecided_pd(tmp_path):
+    build_link(tmp_path, [0, 1, 0], pd_middle=(7,))
+    assert evaluate("link", tmp_path)["pd_misreads"] == 1
+
+
+@pytest.mark.parametrize("when", [0.3e-6, 1.9e-6])
+def test_search_missed_toggle(tmp_path, when):
+    # one DRV edge gone near the search's start or its end
+    build_link(tmp_path, [0, 1, 0], drv_skip=when)
+    assert evaluate("link", tmp_path)["search_odd_halves"] == 1
+
+
+def test_search_stuck_drv_counted():
+    # DRV toggles every 25 ns from 0.1 to 0.6 us, then stops: the open span
+    # to the window's end counts once
+    time = np.linspace(0, 1e-6, 20001)
+    drv = np.where((np.floor(time / (PERIOD / 2)) % 2 == 1) & (time < 0.6e-6), VDD, 0.0)
+    assert odd_half_periods(time, drv, VDD / 2, 0.1e-6, 0.9e-6, PERIOD / 2) == (1, 19)
+
+
+def test_search_too_few_votes(tmp_path):
+    build_link(tmp_path, [0, 1, 0], done=SEARCH[0] + 0.5e-6)
+    with pytest.raises(InputError, match="PD votes"):
+        evaluate("link", tmp_path)
+
+
+def test_search_done_before_trim(tmp_path):
+    build_link(tmp_path, [0, 1, 0], done=SEARCH[0] - 0.1e-6)
+    with pytest.raises(InputError, match="DONE"):
+        evaluate("link", tmp_path)
+
+
 def run_cli(*arguments):
     return subprocess.run([sys.executable, "-m", "dockcoil.post", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True)
@@ -328,7 +462,10 @@ def test_cli_prints_figures(tmp_path):
                      "tank_beyond_rail_v", "vdd_bounce_v", "vss_bounce_v",
                      "tank_edge_step_v", "vdd_dip_v", "clamp_tank_ua", "clamp_drv_ua", "envelope_ns",
                      "envelope_unrecovered", "reversals", "symbol_errors", "symbols",
-                     "power_uw", "energy_nj", "carrier_power_uw", "traps"]
+                     "power_uw", "energy_nj", "carrier_power_uw", "traps",
+                     "trim_phase_deg", "trim_phase_signed_deg", "trim_settle_pct",
+                     "pd_misreads", "pd_votes", "pd_votes_left_out",
+                     "search_odd_halves", "search_halves"]
     assert all(math.isfinite(float(line.split(" = ")[1])) for line in lines)
 
 

@@ -93,7 +93,7 @@ def test_board_values_missing(tmp_path):
 def test_board_values_of_the_four_trap_board():
     board = model.board_values()
     assert board["traps"] == 4 and isinstance(board["traps"], int)
-    assert board["cd"] == pytest.approx(5.75e-12, rel=1e-9, abs=0)
+    assert board["cd"] == pytest.approx(5.7e-12, rel=1e-9, abs=0)
     assert [board[f"c{harmonic}"] for harmonic in TRAP_HARMONICS] == pytest.approx(
         [15.0e-12, 5.39e-12, 2.75e-12, 1.66e-12], rel=1e-9, abs=0)
     assert all(board[f"q{harmonic}"] == 30 for harmonic in TRAP_HARMONICS)

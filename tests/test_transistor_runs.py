@@ -128,7 +128,9 @@ def model_record(bits, carrier_isup=0.20e-3, bpsk_isup=0.36e-3):
     bpsk = time >= BPSK
     isup = np.where(bpsk, bpsk_isup, carrier_isup) * (1 + 0.5 * np.sin(OMEGA * time))
     icoil = np.where(bpsk, 3e-3, 7e-3) * np.sin(OMEGA * time + 0.3)
-    return time, {"isup": isup, "icoil": icoil, "data": data_wave(time, bits, BPSK)}, stop
+    drv = 0.9 + 0.9 * np.sin(OMEGA * time)
+    return time, {"isup": isup, "icoil": icoil, "data": data_wave(time, bits, BPSK),
+                  "drv": drv}, stop
 
 
 def test_power_over_the_bpsk_window(tmp_path):
@@ -138,6 +140,17 @@ def test_power_over_the_bpsk_window(tmp_path):
     figures = runs.power_figures(tmp_path, bits, BPSK, stop)
     assert figures["power_uw"] == pytest.approx(VDD * 0.36e-3 * 1e6, rel=1e-3)
     assert figures["coil_pp_ma"] == pytest.approx(14.0, rel=2e-3)
+    assert figures["carrier_odd_halves"] == 0
+
+
+def test_power_run_missed_toggle(tmp_path):
+    # DRV held high through one falling crossing: one span of 1.5 periods
+    bits = [1, 0, 0]
+    time, columns, stop = model_record(bits)
+    hold = (time > 0.3e-6 + PERIOD / 4) & (time < 0.3e-6 + PERIOD)
+    columns["drv"] = np.where(hold, VDD, columns["drv"])
+    write_run(tmp_path, "model_run", time, columns, {"vdd": VDD, "f_carrier": FREQUENCY})
+    assert runs.power_figures(tmp_path, bits, BPSK, stop)["carrier_odd_halves"] == 1
 
 
 def test_power_run_checks_the_pattern(tmp_path):
@@ -187,6 +200,7 @@ def test_apply_phase_sign(tmp_path, lead):
     assert figures["phase_deg"] == pytest.approx(abs(lead), abs=0.05)
     assert figures["coil_pp_ma"] == pytest.approx(14.4, rel=2e-3)
     assert figures["settle_pct"] == pytest.approx(0.0, abs=0.02)
+    assert figures["carrier_odd_halves"] == 0
 
 
 def test_apply_settle_change():
