@@ -24,7 +24,7 @@ The block diagram shows the signal path and the board parts.
 ::
 
  CLK40 ──┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ─> L5||C5 ─> L7||C7 ─> L9||C9 ─> C_D ──TANK──┬── L1 + r_s ── VMID
- DATA ───┘                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.75 pF     ├── 39 pF
+ DATA ───┘                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.7 pF      ├── 39 pF
  CLK40, PH ─> quad_sampler <── zc_comparator <── TANK, VMID                                                               ├── cap_bank <── trim_fsm
               │ PD               ^ IBIAS                                                                                   └── pad, ESD
               v                  │
@@ -165,7 +165,7 @@ Trap L5, C5          470 nH, 5.39 pF                 100 MHz, Q 30 as inductor s
 Trap L7, C7          470 nH, 2.75 pF                 140 MHz, Q 30 as inductor series resistance
 Trap L9, C9          470 nH, 1.66 pF                 180 MHz, Q 30, C9 includes the inductor's own
 Trap capacitors      C0G, +/- 2 %                    each trap's Q is taken at its own resonance
-Drive capacitor C_D  5.75 pF                         C0G, +/- 0.05 pF
+Drive capacitor C_D  5.7 pF                          C0G, tolerance code A (+/- 0.05 pF)
 VMID bypass          10 nF                           to ground
 Pads DRV and TANK    1 pF pad, 1 pF board            ESD clamps as MOS drain junctions
 Package              1 nH, 50 mOhm                   each bond wire: two on VDD, two on VSS, one on DRV and TANK

@@ -786,3 +786,244 @@ four-trap board, which leaves the two-trap board's decision about 1.6 deg
 to the other side, and at the cold corners that side happens to be the
 better one. Each link run shared the machine with up to 13 others, so its
 CPU is a comparison within the batch, not a figure for CI.
+
+11. Time resolution of the benches
+==================================
+
+Figures in this section are from the extracted output core with the other
+blocks as schematics, each from one signoff sim run named in the text. CPU
+is the user time of that run. Runs that shared the machine with others say
+so, because their CPU is then a comparison within the batch only.
+
+11.1 The PD flop read its input wrong at a 0.4 ns step
+------------------------------------------------------
+
+At L1 of 1.05 uH, ss_cold and 1.98 V, with C_D of 5.75 pF, the link's
+in-circuit search ended at code 16, where the model's search chooses 12.
+The link bench now counts the votes of the search in which PD, read half a
+period after SCLK, differs from ZC at SCLK while ZC's edge lies outside the
+flop's window (0.3 ns before to 0.15 ns after SCLK, from note 11.2), and
+the DRV half periods of the search that differ from 25 ns by more than
+2.5 ns. The same case was run with only the step cap changed. The table
+gives the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap
+     - Code
+     - Residual phase after the search
+     - PD misreads, of votes judged
+     - Odd DRV half periods
+     - Tank beyond the rail
+     - CPU
+   * - 0.4 ns
+     - 16
+     - -14.9 deg, tank not settled (1.2 %)
+     - 13 of 84
+     - 0
+     - 0.088 V
+     - 159 s
+   * - 0.2 ns
+     - 12
+     - 5.7 deg
+     - 0 of 76
+     - 0
+     - 0.116 V
+     - 177 s
+   * - 0.1 ns
+     - 13
+     - 0.6 deg
+     - 0 of 74
+     - 0
+     - 0.118 V
+     - 243 s
+   * - 0.05 ns
+     - 13
+     - 0.6 deg
+     - 0 of 74
+     - 0
+     - 0.118 V
+     - 446 s, shared
+
+At 0.4 ns the flop missed 13 votes and the search lost two codes, and the
+wrong code lowered the overswing, as a wrong trim does. At 0.2 ns every
+judged vote was read right, but the code still differed from the one at
+0.1 and 0.05 ns. The votes of the last bit there had ZC falling 0.001 ns
+before SCLK at 0.2 ns and 0.146 ns before it at 0.1 ns, a difference that
+comes from the sampler's clock and not from the flop (note 11.2). At the
+same code 13 with HALF off the tank then sat either side of the flop's
+decision, about 1 deg from it. The trim bench at this case (model's
+search, transistors at its code) chose 12 and left 5.8 deg, with the
+model's own phase at 12 of +4.9 deg and its best code 13, so the model's
+decision sits about 0.13 ns from the transistors' one at this coil. The
+0.1 ns link therefore ends one code from the model's choice, at the code
+that the finer steps agree on.
+
+11.2 The sampler's own bench
+----------------------------
+
+The quad_sampler bench places the sampler as in coil_driver, with PH from
+phase_select in trim mode loaded by the pre-driver, the output stage and
+the FSM's clock pin, and ZC driven by a copy of the comparator's output
+buffer from a 0.3 ns edge through 50 Ohm. A first short run finds SCLK.
+The sweep then moves ZC's falling edge from 5 ns before to 5 ns after SCLK
+in 0.5 ns steps, and from 0.2 ns before to 0.2 ns after it in 0.02 ns
+steps, up and then down. At a 20 ps cap the default reltol of 1e-3
+stopped the run with a time step too small at the first DRV edge after
+reset, and so did minbreak and delmin settings. Gear integration or a
+reltol of 1e-4 ran, and the bench takes reltol 1e-4. The table gives the
+figures at a 20 ps cap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision, from SCLK
+     - Offsets read both ways
+     - CLK40 falling edge to decision
+     - SCLK to PD
+     - SCLK spread, period to period
+   * - tt
+     - -0.012 ns
+     - none at 0.02 ns steps
+     - 3.788 ns
+     - 0.34 ns
+     - 0.001 ns
+   * - ss_hot
+     - -0.016 ns
+     - none
+     - 5.245 ns
+     - 0.57 ns
+     - 0.002 ns
+   * - ss_cold
+     - -0.159 ns
+     - none
+     - 3.944 ns
+     - 0.52 ns
+     - 0.002 ns
+   * - ff_cold
+     - +0.000 ns
+     - none
+     - 2.788 ns
+     - 0.26 ns
+     - 0.002 ns
+
+The flop itself decides cleanly at every corner, so its sizes stay as
+they were, and their reasons are now written beside the devices. The same
+sweep at tt with the macro benches' own settings (reltol 1e-3, trtol 7)
+gave the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap
+     - Decision, from SCLK
+     - Offsets read both ways
+     - CLK40 falling edge to decision
+     - SCLK spread
+     - SCLK to PD
+   * - 0.4 ns
+     - +1.546 ns
+     - 3.13 ns wide
+     - 5.301 ns
+     - 0.29 ns
+     - 0.81 ns
+   * - 0.2 ns
+     - -0.015 ns
+     - none
+     - 3.728 ns
+     - 0.09 ns
+     - 0.43 ns
+   * - 0.1 ns
+     - -0.013 ns
+     - none
+     - 3.782 ns
+     - 0.05 ns
+     - 0.37 ns
+
+At 0.4 ns a ZC edge up to about 3 ns after SCLK could be read as low,
+which is the failure of note 11.1. At 0.2 ns the flop decides right but
+SCLK itself moves 0.06 ns early on average and up to 0.09 ns from one
+period to the next (0.15 ns at ss_cold and ss_hot), because the RC node
+that sets the sampler's delay is integrated coarsely. That is the spread
+of up to 0.3 ns from period to period that note 10.4 saw at 0.4 ns, and
+the uneven t_sample against XRCMP there came from it. The bench rows are
+the window (at most 0.1 ns) and the delay from CLK40's falling edge to the
+decision, within 0.3 ns of its centred value at each corner. The delay
+follows the drive-path replica from corner to corner by 2.5 ns, so each
+corner keeps its own centred value, the figure above.
+
+11.3 Step settings chosen by each bench's figures
+-------------------------------------------------
+
+Each bench whose result hinges on a flop's or a comparator's decision was
+run at its old step and at half of it, and keeps the coarsest setting at
+which its own figures stay put at half the cap. The table gives the
+settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Step cap
+     - The figures at half the cap
+   * - link, link_late
+     - 0.1 ns (was 0.4 ns)
+     - note 11.1 and 11.6: the same code, residual phase within 0.01 deg,
+       no misread vote
+   * - trim, transistor run
+     - 0.4 ns, kept
+     - tt, 1.0 uH at 0.4 and 0.2 ns: code 15 both (chosen on the model),
+       1.56 and 1.66 deg, 77 and 82 s of CPU
+   * - model, transistor run
+     - 0.4 ns, kept
+     - tt at 0.4 and 0.2 ns: 651.59 and 651.52 uW, 125 and 141 s of CPU
+   * - characterisation, DRV and SCLK timing
+     - 0.1 ns (was 0.4 ns)
+     - t_sample 15.0005 ns, and 14.9925 and 15.0045 ns at 0.05 and 0.025 ns
+   * - characterisation, tank node and comparator
+     - 0.1 ns (was 0.2 ns)
+     - t_cmp 1.7945 ns, and 1.7936 ns at 0.05 ns
+   * - driver
+     - 0.4 ns, kept
+     - ss_cold at 0.4 and 0.2 ns: duty 50.49 and 50.48 %, shortest pulse
+       24.71 and 24.68 ns, no odd half period
+   * - quad_sampler
+     - 20 ps, reltol 1e-4
+     - decision within 0.02 ns, 0.002 ns of SCLK spread
+
+The trim and model benches run no search and hold DATA, so they count
+only the DRV half periods of their carrier. The driver bench counts them
+in its carrier before the reversals. An own row holds every count at 0.
+
+The characterisation at the old steps gave t_sample of 15.020, 14.875,
+15.001, 14.993 and 15.005 ns at caps of 0.4, 0.2, 0.1, 0.05 and 0.025 ns
+(13.6, 22.2 and 39.1 s of CPU at 0.1, 0.05 and 0.025 ns), t_drv of 1.307
+to 1.285 ns, and t_cmp of 1.779, 1.795 and 1.794 ns at 0.2, 0.1 and
+0.05 ns. With the new block values at tt the model's search over 41 coils
+from 0.9 to 1.1 uH leaves a mean residual phase of -0.12 deg (-3.76 to
++2.87 deg), against -0.13 deg with the old ones, so XRCMP was not
+re-centred.
+
+11.4 The sampler fault on the sampler's own row
+-----------------------------------------------
+
+The planted sampler fault (XRCMP 5.9 um instead of 59 um) moved the delay
+from CLK40's falling edge to the decision at tt from 3.788 to 1.597 ns,
+and the characterised t_sample at tt from 14.998 to 12.817 ns, so it still
+moves a figure of the model. The fault now runs the sampler bench at tt
+once (about 155 s of CPU) in place of the 12 trim runs (1085 s in the last
+CI).
+
+11.5 The C_D part
+-----------------
+
+C_D of 5.75 pF lies between the 0.1 pF steps of the usual C0G series
+under 10 pF. The board now takes a 5.7 pF C0G part of tolerance code A
+(+/- 0.05 pF), so C_D lies between 5.65 and 5.75 pF. Its top end is the
+old nominal value, where the 1.1 uH end had 22 mV of margin at ff_cold.
+At 5.7 pF, ss_hot, 1.62 V and 1.0 uH the link at a 0.2 ns cap gave
+13.26 mA, and with C_D at 5.65 pF and the tank and trap capacitors at
+-2 % 13.12 mA. The recorded runs at the tolerance ends are those of `make
+link-cd-ends` (note 11.6).

@@ -9,7 +9,8 @@ The plan was reviewed against the specification before design work, by
 reading and phasor arithmetic alone. Eight faults were found and fixed in the
 plan, and no limit was eased. A second reading of the plan later added three
 cases, which are listed in section 3. The schematic and the extracted
-design had reviews of their own (sections 4 and 5). Each row below names the
+design had reviews of their own (sections 4 and 5), and the four-trap
+design and the plan for drawing the remaining leaves another (section 6). Each row below names the
 test or run that covers the fault, and says plainly where that test is not
 built yet.
 
@@ -115,7 +116,11 @@ The table gives each case, what was done with it, and the covering run.
        and a smaller C_D would take the coil current at ss_hot (13.52 mA)
        under 13 mA
      - make targets link-l1-low (13.68 mA at 0.9 uH, met) and link-l1-high
-       (0.281 V at 1.1 uH, missed and listed as pending)
+       (0.281 V at 1.1 uH, missed at the time). Closed since on the board
+       with four traps, two pads each for VDD and VSS and C_D of 5.7 pF of
+       tolerance code A: link-l1-high and the runs at C_D's tolerance ends
+       meet 0.2 V at every corner (section 6), and no row of it stays
+       pending
    * - Transmitting before VMID settles drives the tank far below VSS.
      - risks the pad diodes after power-up
      - TX_EN must stay low until 5 ms after VDD is stable, in every mode. The
@@ -239,3 +244,77 @@ work, with the run that now covers it.
      - make link-l1-high at every corner (0.178 V worst); link runs with
        C_D at both ends of its grade (0.190 V worst); crossings with the
        board's parts high
+
+6. Review of the four-trap design and the benches' time step
+============================================================
+
+The four-trap design was reviewed by running the sign-off on a clean clone
+and held-out cases, among them the link at a coil inside the range that CI
+does not run, whose PD flop was read node by node. The plan for drawing
+the remaining leaves was reviewed by reading. The table gives each case
+with what was done and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Link at 1.05 uH, ss_cold, 1.98 V: the in-circuit search ended at
+       code 16 where the model chooses 12, because at the 0.4 ns step cap
+       the PD flop read a high input as low in 13 of 20 periods.
+     - wrong result of the production trim
+     - The link steps at 0.1 ns, the characterisation of t_sample and
+       t_cmp at 0.1 ns, each chosen by its own figures at half the cap
+     - the recorded runs of design notes 11.1 and 11.6; pd_votes_read row
+   * - No row judged the in-circuit search, and a wrong code lowers the
+       overswing, so a trim error could hide a miss of tank_overswing.
+     - hides a binding row's miss
+     - The link prints the residual phase and code of its own search,
+       read in the carrier that follows it as the trim bench reads a code
+     - trim_in_circuit and trim_in_circuit_settled rows at every corner and
+       both supply ends; make link-l1-sweep, link-l1-low and link-l1-high
+   * - C_D of 5.75 pF +/- 0.05 pF lies between the 0.1 pF steps of the
+       usual C0G series, and a 5.8 pF part reaches about 0.201 V at
+       1.1 uH, 1.98 V and ff_cold.
+     - risks tank_overswing
+     - C_D is a 5.7 pF C0G part of tolerance code A, 5.65 to 5.75 pF
+     - make link-cd-ends, with the other board parts at the crossings'
+       ends (design notes 11.6)
+   * - Halving the step at one case proves nothing, because whether a vote
+       is misread depends on where ZC falls against SCLK, and a missed
+       toggle of the divide-by-2 flop gives a 50 ns pulse that min_pulse
+       cannot see.
+     - a test that cannot catch the failure
+     - Every link run counts the misread votes of its search and every
+       link, trim, model and driver run the DRV half periods that differ
+       from 25 ns; the sampler sweep is also run at the macro benches' own
+       step
+     - pd_votes_read, search_half_periods, trim_half_periods,
+       model_half_periods and driver_half_periods rows; make sampler-steps
+   * - The link record lacked the board path's values, so the in-circuit
+       residual phase could not be computed from it.
+     - blocks the new row
+     - link.par carries the bond wire, every trap and C_D, and the settle
+       check of the trim bench is reused
+     - tests of the link figures with a known lead and a growing tank
+   * - CI packs about 55 % of 8 cores, and a finer step, the sampler bench
+       and the re-aimed fault change its time; the sampler fault re-ran the
+       12 trim cases.
+     - CPU
+     - The step was measured on the failing case and the longest link case
+       first. The sampler fault is aimed at the sampler's delay row, one
+       run at tt, and still moves the model's t_sample (14.998 to
+       12.817 ns)
+     - CI wall time and run spans in the README
+   * - Drawing quad_sampler breaks the model's chain unless the layout
+       labels SCLK and D1, and wiring on the RC node moves the decision
+       about 0.3 deg per fF.
+     - blocks residual_phase once drawn
+     - For the work that draws quad_sampler. Its bench and the
+       sampler_delay rows are in place now, and that work re-runs them and
+       the 12 trim cases
+     - quad_sampler bench at every corner (built); the layout itself is
+       not drawn yet

@@ -12,7 +12,7 @@ production.
 
 ```
  CLK40 ──┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ─> L5||C5 ─> L7||C7 ─> L9||C9 ─> C_D ──TANK──┬── L1 + r_s ── VMID
- DATA ───┘                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.75 pF     ├── 39 pF
+ DATA ───┘                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.7 pF      ├── 39 pF
  CLK40, PH ─> quad_sampler <── zc_comparator <── TANK, VMID                                                               ├── cap_bank <── trim_fsm
               │ PD               ^ IBIAS                                                                                   └── pad, ESD
               v                  │
@@ -81,7 +81,7 @@ a 1 nH bond wire apiece.
 | Tank capacitor | 39 pF C0G | the same |
 | Traps, 470 nH with Q 30 each | 15.0, 5.39, 2.75 and 1.66 pF (60, 100, 140, 180 MHz) | 15.0 and 5.39 pF (60, 100 MHz) |
 | Trap capacitors | C0G +/- 2 % | the same |
-| Drive capacitor C_D | 5.75 pF C0G +/- 0.05 pF | 6.2 pF C0G +/- 2 % |
+| Drive capacitor C_D | 5.7 pF C0G, tolerance code A (+/- 0.05 pF) | 6.2 pF C0G +/- 2 % |
 | VMID bypass | 10 nF | the same |
 
 The two-trap board runs on the same macro. On it the batch of runs in the
