@@ -172,17 +172,21 @@ Package              1 nH, 50 mOhm                   each bond wire: two on VDD,
 Supply               50 mOhm source                  1 uF board decoupling
 ===================  ==============================  ============================================
 
-C_D was set from the full complex path impedance and then lowered to
-5.75 pF, with the 0.05 pF grade, so that the tank stays within 0.2 V of the
-rails at 1.1 uH and 1.98 V while the coil current at ss_hot stays above
-13 mA with C_D at either end (design notes, section 10.6). The tank
+C_D was set from the full complex path impedance, then lowered so that
+the tank stays within 0.2 V of the rails at 1.1 uH and 1.98 V while the
+coil current at ss_hot stays above 13 mA with C_D at either end of its
+tolerance (design notes, section 10.6). It is a 5.7 pF C0G part of
+tolerance code A, because the 5.75 pF of that work lies between the 0.1 pF
+steps of the usual C0G series (design notes, section 11.5). The tank
 capacitor is 39 pF rather than the architecture's 43 pF because the
 extracted bank moved every code down (section 3.4).
 
 The two-trap board of the previous release (L3, C3, L5, C5, C_D of 6.2 pF
-+/- 2 %) stays supported on the same macro. The table compares the two on
-the final macro, from one batch of runs on the extracted core (design
-notes, section 10.7).
++/- 2 %) stays supported on the same macro. The table compares the two
+from one batch of runs on the extracted core (design notes, section 10.7),
+made with C_D of 5.75 pF on the four-trap board and the links at a 0.4 ns
+step, before the steps of design notes section 11. That batch was not
+re-run.
 
 =============================================  ===============  ===============
 Figure                                         Two traps        Four traps

@@ -9,14 +9,15 @@ import numpy as np
 from .waveform import (EDGE_SLACK, InputError, Spectrum, crossings, cycle_means, marker_window,
                        whole_periods)
 
-STEADY_PERIODS    = 10
-SYMBOL_PERIODS    = 4
-ENVELOPE_STEP     = 1e-9
-RECOVERY_SHARE    = 0.8
-HARMONICS         = (3, 5, 7, 9)
-DUTY_SKIP_PERIODS = 2
-TRIM_PERIODS      = 10
-SETTLED_SHARE     = 0.01
+STEADY_PERIODS      = 10
+SYMBOL_PERIODS      = 4
+ENVELOPE_STEP       = 1e-9
+RECOVERY_SHARE      = 0.8
+HARMONICS           = (3, 5, 7, 9)
+DUTY_SKIP_PERIODS   = 2
+TRIM_PERIODS        = 10
+SETTLED_SHARE       = 0.01
+LINK_SETTLE_PERIODS = 5
 
 # A DRV half period counts as odd when it is this far from half a carrier
 # period: a missed toggle of the divide-by-2 flop gives a whole period, and
@@ -260,8 +261,10 @@ def link_figures(record, params):
 
     # In-circuit search, its code judged in the steady carrier as the trim
     # bench judges a code. The settle change is printed rather than raised,
-    # so that a search that ends off resonance still shows its phase.
-    change = settle_change(record, params["f_carrier"], carrier[1])
+    # so that a search that ends off resonance still shows its phase. The
+    # carrier holds only 20 periods, and its first ones still carry the HALF
+    # unit's step, so settling is judged on its last two fives.
+    change = settle_change(record, params["f_carrier"], carrier[1], LINK_SETTLE_PERIODS)
     signed = residual_phase(record, params, carrier[1])
     figures["trim_phase_deg"] = abs(signed)
     figures["trim_phase_signed_deg"] = signed

@@ -384,10 +384,11 @@ def test_trim_phase_sign(tmp_path, lead):
 
 
 def test_trim_unsettled_tank(tmp_path):
-    # a linear rise of 4 % over 20 periods: 1.03 against 1.01 on average
+    # a linear rise of 4 % over 20 periods: the last five periods average
+    # 1.035 against 1.025 for the five before them
     build_link(tmp_path, [0, 1, 0], tank_growth=0.04, **QUIET)
     figures = evaluate("link", tmp_path)
-    assert figures["trim_settle_pct"] == pytest.approx((1.03 / 1.01 - 1) * 100, rel=0.03)
+    assert figures["trim_settle_pct"] == pytest.approx((1.035 / 1.025 - 1) * 100, rel=0.03)
 
 
 def test_votes_all_right(tmp_path):
