@@ -32,11 +32,11 @@ The block diagram shows the signal path and the board parts.
               ^ TX_EN, TRIM_EN, RST_N, TRIM_SET[4:0]
               v TRIM_CODE[4:0], TRIM_DONE, TRIM_RANGE
 
-At the typical corner the coil carries 15.00 mA pp at the fundamental for
-642.5 uW of average power with random BPSK, about 23 uA pp per uW, and
-0.257 nJ a bit (link bench at tt and 1.8 V, extracted core, `.ci/run`). The
-steady carrier alone draws 788.8 uW, and the model's record of 1000 PRBS
-symbols gives 668.6 uW and 0.267 nJ a bit (section 7).
+At the typical corner the coil carries 14.90 mA pp at the fundamental for
+644.2 uW of average power with random BPSK, about 23 uA pp per uW, and
+0.258 nJ a bit (link bench at tt and 1.8 V, extracted core, `.ci/run`). The
+steady carrier alone draws 791.4 uW, and the model's record of 1000 PRBS
+symbols gives 661.6 uW and 0.265 nJ a bit (section 7).
 
 The output core (output_stage, zc_comparator and cap_bank) is drawn in
 Magic and simulated from its extracted layout, capacitance only. The other
@@ -212,39 +212,58 @@ rows. Figures come from the recorded whole `.ci/run` on a clean clone, with
 the bench in parentheses, and the coil is 1.0 uH unless a row says
 otherwise.
 
-============================  ===================  ============  ===========  =============================  ===========  ================  =========================
-Parameter                     Row                  Limit         Worst        Where                          Margin       Source            Run
-============================  ===================  ============  ===========  =============================  ===========  ================  =========================
-Coil current, fundamental     coil_current         >= 13 mA pp   13.38 mA pp  ss_hot, 1.62 V                 0.38 mA      extracted core    `.ci/run` (link)
-Tank beyond either rail       tank_overswing       <= 0.2 V      0.073 V      ff_cold, 1.98 V                0.127 V      extracted core    `.ci/run` (link)
-Third harmonic                third_harmonic       <= -30 dBc    -57.1 dBc    ss_cold, 1.98 V                27.1 dB      extracted core    `.ci/run` (link)
-Envelope back to 80 %         envelope_recovery    <= 350 ns     306 ns       ss_hot, 1.62 V                 44 ns        extracted core    `.ci/run` (link)
-Symbol errors, typical        function_typical     0             0 of 12      tt, 1.8 V                      met          extracted core    `.ci/run` (link)
-Symbol errors, corners        function_corners     0             0 of 12      every corner, 1.62 and 1.98 V  met          extracted core    `.ci/run` (link)
-Average power, random BPSK    average_power        <= 1600 uW    642.5 uW     tt, 1.8 V                      957.5 uW     extracted core    `.ci/run` (link)
-Energy per bit (stretch)      energy_per_bit       <= 0.36 nJ    0.257 nJ     tt, 1.8 V                      0.103 nJ     extracted core    `.ci/run` (link)
-DRV duty cycle, untrimmed     duty_cycle           50 +/- 1.5 %  50.50 %      ss_cold                        1.00 points  extracted core    `.ci/run` (driver)
-DRV duty over mismatch        duty_cycle_mismatch  50 +/- 1.5 %  50.25 %      tt, 10 samples                 1.25 points  extracted core    `.ci/run` (driver)
-Bias start-up to 5 %          bias_startup         <= 1000 ns    342 ns       ss_cold                        658 ns       extracted core    `.ci/run` (bias)
-Residual tank phase           residual_phase       <= 12 deg     7.14 deg     ss_cold, 1.1 uH                4.86 deg     model, extracted  `.ci/run` (trim)
-Model against transistors     model_power          <= 10 %       5.06 %       ff_cold                        4.94 points  model, extracted  `.ci/run` (model)
-FSM bench failures            fsm_bench            0             0 of 59      tt block values                met          RTL on the model  `.ci/run` (fsm)
-Unknown outputs after reset   fsm_reset            0             0 in 54      RTL in Icarus                  met          RTL               `.ci/run` (fsm_reset)
-Route and DRC violations      fsm_route            0             0            routed FSM                     met          routed layout     `.ci/run` (fsm_flow)
-Setup slack                   fsm_setup            >= 0 ns       3.244 ns     slow, 5 % derate               3.244 ns     routed layout     `.ci/run` (fsm_flow)
-Hold slack                    fsm_hold             >= 0 ns       0.156 ns     fast, 5 % derate               0.156 ns     routed layout     `.ci/run` (fsm_flow)
-Shortest DRV pulse            min_pulse            >= 24 ns      24.73 ns     ss_cold                        0.73 ns      extracted core    `.ci/run` (driver)
-Tank clamp conduction         tank_clamps_off      <= 1 uA       1.5 nA       ss_cold, 1.98 V                0.998 uA     extracted core    `.ci/run` (link)
-Output stage on-resistance    output_ron           <= 50 Ohm     44.9 Ohm     ss_cold                        5.1 Ohm      extracted block   `.ci/run` (output_stage)
-Comparator offset             comparator_offset    <= 10 mV      4.65 mV      tt, 10 samples                 5.35 mV      extracted block   `.ci/run` (zc_comparator)
-Smallest bank step            bank_step            >= 0.4 pF     0.639 pF     tt, 10 samples                 0.239 pF     extracted block   `.ci/run` (cap_bank)
-============================  ===================  ============  ===========  =============================  ===========  ================  =========================
+=============================  =======================  ===============  =============  =============================  =============  ================  =========================
+Parameter                      Row                      Limit            Worst          Where                          Margin         Source            Run
+=============================  =======================  ===============  =============  =============================  =============  ================  =========================
+Coil current, fundamental      coil_current             >= 13 mA pp      13.12 mA pp    ss_hot, 1.62 V                 0.12 mA        extracted core    `.ci/run` (link)
+Tank beyond either rail        tank_overswing           <= 0.2 V         0.061 V        ff_cold, 1.98 V                0.139 V        extracted core    `.ci/run` (link)
+Third harmonic                 third_harmonic           <= -30 dBc       -57.1 dBc      tt, 1.62 V                     27.1 dB        extracted core    `.ci/run` (link)
+Envelope back to 80 %          envelope_recovery        <= 350 ns        306 ns         ss_hot, 1.98 V                 44 ns          extracted core    `.ci/run` (link)
+Symbol errors, typical         function_typical         0                0 of 12        tt, 1.8 V                      met            extracted core    `.ci/run` (link)
+Symbol errors, corners         function_corners         0                0 of 12        every corner, 1.62 and 1.98 V  met            extracted core    `.ci/run` (link)
+Average power, random BPSK     average_power            <= 1600 uW       644.2 uW       tt, 1.8 V                      955.8 uW       extracted core    `.ci/run` (link)
+Energy per bit (stretch)       energy_per_bit           <= 0.36 nJ       0.258 nJ       tt, 1.8 V                      0.102 nJ       extracted core    `.ci/run` (link)
+DRV duty cycle, untrimmed      duty_cycle               50 +/- 1.5 %     50.49 %        ss_cold                        1.01 points    extracted core    `.ci/run` (driver)
+DRV duty over mismatch         duty_cycle_mismatch      50 +/- 1.5 %     50.24 %        tt, 10 samples                 1.26 points    extracted core    `.ci/run` (driver)
+Bias start-up to 5 %           bias_startup             <= 1000 ns       342 ns         ss_cold                        658 ns         extracted core    `.ci/run` (bias)
+Residual tank phase            residual_phase           <= 12 deg        5.31 deg       ss_hot, 1.1 uH                 6.69 deg       model, extracted  `.ci/run` (trim)
+Model against transistors      model_power              <= 10 %          5.32 %         ff_cold                        4.68 points    model, extracted  `.ci/run` (model)
+FSM bench failures             fsm_bench                0                0 of 59        tt block values                met            RTL on the model  `.ci/run` (fsm)
+Unknown outputs after reset    fsm_reset                0                0 in 54        RTL in Icarus                  met            RTL               `.ci/run` (fsm_reset)
+Route and DRC violations       fsm_route                0                0              routed FSM                     met            routed layout     `.ci/run` (fsm_flow)
+Setup slack                    fsm_setup                >= 0 ns          3.244 ns       slow, 5 % derate               3.244 ns       routed layout     `.ci/run` (fsm_flow)
+Hold slack                     fsm_hold                 >= 0 ns          0.156 ns       fast, 5 % derate               0.156 ns       routed layout     `.ci/run` (fsm_flow)
+Shortest DRV pulse             min_pulse                >= 24 ns         24.71 ns       ss_cold                        0.71 ns        extracted core    `.ci/run` (driver)
+Tank clamp conduction          tank_clamps_off          <= 1 uA          0.9 nA         ff_cold, 1.62 V                0.999 uA       extracted core    `.ci/run` (link)
+In-circuit residual phase      trim_in_circuit          <= 12 deg        9.07 deg       ss_hot, 1.62 V                 2.93 deg       extracted core    `.ci/run` (link)
+Tank settled where it is read  trim_in_circuit_settled  <= 1 %           0.034 %        ss_hot, 1.98 V                 0.97 points    extracted core    `.ci/run` (link)
+Search votes misread           pd_votes_read            0                0 of 60 to 81  every corner, both supplies    met            extracted core    `.ci/run` (link)
+Odd DRV half periods, search   search_half_periods      0                0              every corner, both supplies    met            extracted core    `.ci/run` (link)
+Odd DRV half periods, trim     trim_half_periods        0                0              every corner, three coils      met            extracted core    `.ci/run` (trim)
+Odd DRV half periods, model    model_half_periods       0                0              every corner                   met            extracted core    `.ci/run` (model)
+Odd DRV half periods, driver   driver_half_periods      0                0              every corner                   met            extracted core    `.ci/run` (driver)
+PD decision window             sampler_window           <= 0.1 ns        none           every corner, 0.02 ns steps    0.1 ns         schematic         `.ci/run` (quad_sampler)
+CLK40 fall to PD decision, tt  sampler_delay_tt         3.79 +/- 0.3 ns  3.788 ns       tt                             0.30 ns        schematic         `.ci/run` (quad_sampler)
+The same, ss_hot               sampler_delay_ss_hot     5.25 +/- 0.3 ns  5.245 ns       ss_hot                         0.30 ns        schematic         `.ci/run` (quad_sampler)
+The same, ss_cold              sampler_delay_ss_cold    3.94 +/- 0.3 ns  3.944 ns       ss_cold                        0.30 ns        schematic         `.ci/run` (quad_sampler)
+The same, ff_cold              sampler_delay_ff_cold    2.79 +/- 0.3 ns  2.788 ns       ff_cold                        0.30 ns        schematic         `.ci/run` (quad_sampler)
+Output stage on-resistance     output_ron               <= 50 Ohm        44.9 Ohm       ss_cold                        5.1 Ohm        extracted block   `.ci/run` (output_stage)
+Comparator offset              comparator_offset        <= 10 mV         4.65 mV        tt, 10 samples                 5.35 mV        extracted block   `.ci/run` (zc_comparator)
+Smallest bank step             bank_step                >= 0.4 pF        0.639 pF       tt, 10 samples                 0.239 pF       extracted block   `.ci/run` (cap_bank)
+=============================  =======================  ===============  =============  =============================  =============  ================  =========================
 
 Average power and energy per bit are taken on 12 PRBS7 symbols that
 reverse at 6 of their 12 starts, as random data does. The last three rows
-are judged on each block alone from its layout. For
-residual phase the FSM chooses the code on the model, and the phase is
-measured on the extracted core at that code. The specification asks for the
+are judged on each block alone from its layout. For residual phase the FSM
+chooses the code on the model, and the phase is measured on the extracted
+core at that code. The in-circuit residual phase is that of the link's own
+search, the production trim, read over the last 10 periods of the carrier
+that follows it, where the tank must have settled within 1 % between the
+last two fives of periods. A search vote counts as misread when PD, half a
+period after SCLK, differs from ZC at SCLK while ZC's edge lies more than
+0.3 ns before or 0.15 ns after SCLK, and a DRV half period counts as odd
+when it is more than 2.5 ns from 25 ns where no reversal is sent. The
+sampler rows come from its own bench at a 20 ps step cap (section 8). The specification asks for the
 third harmonic and the envelope on the schematic, but they come from the
 same link runs as the other rows, and no schematic run of them is recorded.
 The average power leaves out the FSM's logic, which runs as RTL. OpenSTA
@@ -254,52 +273,65 @@ section 8.5), an estimate and not a simulated figure.
 6. Corner crossings and the coil range
 ======================================
 
-`make link-l1-low` and `make link-l1-high` run the link bench at the ends
-of the coil range and the supply end hardest for each, at every corner with
-the output core extracted. Their recorded run (the batch of design notes
-section 10.7) gave the figures below.
+`make link-l1-sweep` runs the link bench across the coil range at every
+corner and both supply ends with the output core extracted, beside the
+trim bench's choice on the model at each case. Its recorded run gave the
+table below. Each cell gives the in-circuit code and the model's code, the
+residual phase after the in-circuit search, the coil current and the tank
+beyond the chip's rail.
 
-==========================================  ========  ========  ========  ========  ========
-Case                                        tt        ss_hot    ss_cold   ff_cold   Limit
-==========================================  ========  ========  ========  ========  ========
-Coil current, 0.9 uH, 1.62 V                13.47 mA  13.37 mA  13.57 mA  13.63 mA  >= 13 mA
-Trim code, 0.9 uH                           25        22        27        26        3 to 28
-Tank beyond rail, 1.1 uH, 1.98 V            0.169 V   0.159 V   0.169 V   0.178 V   <= 0.2 V
-Trim code, 1.1 uH                           8         7         9         9         3 to 28
-Tank clamp conduction, worst cycle, 1.1 uH  0.8 nA    1.4 nA    1.7 nA    0.8 nA    <= 1 uA
-==========================================  ========  ========  ========  ========  ========
+===============  ===================================  ===================================  ==================================  ==================================  ================================
+Corner, supply   0.90 uH                              0.95 uH                              1.00 uH                             1.05 uH                             1.10 uH
+===============  ===================================  ===================================  ==================================  ==================================  ================================
+tt, 1.62 V       24/24, -0.9 deg, 13.41 mA, -0.044 V  19/19, +2.1 deg, 13.39 mA, -0.002 V  15/15, +2.1 deg, 13.37 mA, 0.040 V  12/11, -2.5 deg, 13.34 mA, 0.080 V  8/8, +1.5 deg, 13.33 mA, 0.123 V
+tt, 1.98 V       24/24, -0.9 deg, 16.47 mA, -0.049 V  19/19, +2.1 deg, 16.45 mA, 0.002 V   15/15, +2.1 deg, 16.42 mA, 0.054 V  12/12, -2.4 deg, 16.38 mA, 0.105 V  8/8, +1.6 deg, 16.37 mA, 0.157 V
+ss_hot, 1.62 V   22/22, -5.2 deg, 13.25 mA, -0.054 V  18/18, -5.6 deg, 13.23 mA, -0.013 V  15/14, -9.1 deg, 13.12 mA, 0.031 V  11/11, -5.1 deg, 13.22 mA, 0.071 V  8/8, -5.5 deg, 13.19 mA, 0.107 V
+ss_hot, 1.98 V   22/22, -5.2 deg, 16.30 mA, -0.061 V  18/18, -5.6 deg, 16.27 mA, -0.011 V  14/14, -3.3 deg, 16.31 mA, 0.044 V  11/11, -5.0 deg, 16.26 mA, 0.096 V  8/8, -5.4 deg, 16.21 mA, 0.140 V
+ss_cold, 1.62 V  27/26, +0.8 deg, 13.43 mA, -0.040 V  22/21, -0.3 deg, 13.40 mA, 0.001 V   17/17, +2.0 deg, 13.37 mA, 0.042 V  13/12, +1.1 deg, 13.34 mA, 0.083 V  9/9, +2.3 deg, 13.31 mA, 0.124 V
+ss_cold, 1.98 V  27/26, +0.8 deg, 16.51 mA, -0.046 V  21/21, +4.5 deg, 16.42 mA, 0.001 V   17/17, +2.0 deg, 16.43 mA, 0.054 V  13/12, +1.2 deg, 16.41 mA, 0.108 V  9/9, +2.4 deg, 16.37 mA, 0.157 V
+ff_cold, 1.62 V  26/26, +5.0 deg, 13.48 mA, -0.037 V  21/21, +4.8 deg, 13.46 mA, 0.003 V   17/16, +2.4 deg, 13.47 mA, 0.046 V  13/12, +1.6 deg, 13.44 mA, 0.089 V  9/9, +2.8 deg, 13.41 mA, 0.130 V
+ff_cold, 1.98 V  26/26, +5.0 deg, 16.53 mA, -0.041 V  21/21, +4.8 deg, 16.50 mA, 0.009 V   17/17, +2.4 deg, 16.52 mA, 0.061 V  13/12, +1.6 deg, 16.49 mA, 0.115 V  9/9, +2.9 deg, 16.45 mA, 0.166 V
+===============  ===================================  ===================================  ==================================  ==================================  ================================
 
-Every other link row is met at both ends. With C_D at the top of its grade
-(5.8 pF) the tank goes 0.190 V beyond the rail at 1.1 uH, 1.98 V and
-ff_cold, and with it at the bottom (5.7 pF) the coil current at 1.0 uH,
-1.62 V and ss_hot is 13.26 mA (design notes, section 10.6).
+Every link row was met in all 40 runs, with no misread vote and no odd DRV
+half period. The least coil current is 13.12 mA at 1.0 uH, ss_hot and
+1.62 V, where the in-circuit search ended one code later than the model's
+choice, and the largest overswing 0.166 V at 1.1 uH, ff_cold and 1.98 V.
+The two searches ended on different codes in 10 of the 40 cases.
+
+C_D at the ends of its tolerance, with the tank and trap capacitors at the
+crossings' ends (`make link-cd-ends`), gave 0.167 V beyond the rail at
+1.1 uH, 1.98 V and ff_cold with C_D at 5.75 pF and the others at +2 %, and
+13.12 mA at 1.0 uH, 1.62 V and ss_hot with C_D at 5.65 pF and the others
+at -2 % (design notes, section 11.6).
 
 `make crossings` runs the driver, bias and trim benches once at the process
 crossings, with the board's passives against the transistors and with CLK40
 at its duty ends, and the link bench where the board's parts set its
 amplitude. The output core is extracted, and the trim bench's FSM chooses
-its code on the model. Every case met its limit in the recorded run of the
-target's commands below, in the same batch.
+its code on the model. Every case met its limit in the target's recorded
+run on the design of this datasheet, given below with the signed residual
+phase and the code.
 
-===============================================  ========  ==============  ========  ================================
-Case                                             DRV duty  Shortest pulse  Start-up  Phase / code at 0.9, 1.0, 1.1 uH
-===============================================  ========  ==============  ========  ================================
-sf, 85 C, 1.62 V                                 50.34 %   24.80 ns        211 ns    1.2/24, 4.3/16, 4.7/9 deg
-sf, -20 C, 1.98 V                                50.28 %   24.82 ns        29 ns     1.1/24, 1.9/15, 1.6/8 deg
-fs, 85 C, 1.62 V                                 50.12 %   24.90 ns        169 ns    3.9/23, 6.5/14, 7.6/7 deg
-fs, -20 C, 1.98 V                                50.12 %   24.90 ns        34 ns     4.0/23, 6.6/14, 7.8/7 deg
-ff, 85 C, 1.62 V                                 50.29 %   24.83 ns        32 ns     1.2/24, 1.7/15, 1.3/8 deg
-ss, 85 C, 1.62 V, resistors and capacitors low   50.23 %   24.87 ns        352 ns    4.2/26, 1.4/17, 1.6/9 deg
-ss_hot, board parts low                          50.27 %   24.83 ns        108 ns    0.4/22, 3.8/15, 6.3/9 deg
-ff_cold, board parts high                        50.16 %   24.90 ns        22 ns     3.9/25, 6.3/15, 7.5/7 deg
-tt, CLK40 at 49 % duty                           50.20 %   24.87 ns        31 ns     4.1/23, 1.6/15, 8.0/7 deg
-tt, CLK40 at 51 % duty                           50.21 %   24.88 ns        31 ns     1.3/24, 1.6/15, 1.1/8 deg
-===============================================  ========  ==============  ========  ================================
+==============================================  ========  ==============  ========  ================================
+Case                                            DRV duty  Shortest pulse  Start-up  Phase / code at 0.9, 1.0, 1.1 uH
+==============================================  ========  ==============  ========  ================================
+sf, 85 C, 1.62 V                                50.32 %   24.79 ns        211 ns    -0.7/24, -3.8/16, -4.2/9 deg
+sf, -20 C, 1.98 V                               50.28 %   24.83 ns        29 ns     -0.6/24, +2.4/15, +2.1/8 deg
+fs, 85 C, 1.62 V                                50.15 %   24.89 ns        169 ns    +4.3/23, +1.8/15, +1.3/8 deg
+fs, -20 C, 1.98 V                               50.17 %   24.90 ns        34 ns     +4.5/23, +7.1/14, +8.4/7 deg
+ff, 85 C, 1.62 V                                50.31 %   24.82 ns        32 ns     -0.7/24, +2.2/15, +1.9/8 deg
+ss, 85 C, 1.62 V, resistors and capacitors low  50.21 %   24.87 ns        352 ns    +4.7/26, +1.9/17, +2.2/9 deg
+ss_hot, board parts low                         50.25 %   24.86 ns        108 ns    -5.3/23, -3.3/15, -5.7/9 deg
+ff_cold, board parts high                       50.16 %   24.89 ns        22 ns     +4.4/25, +6.8/15, +8.0/7 deg
+tt, CLK40 at 49 % duty                          50.23 %   24.87 ns        31 ns     +4.5/23, +2.1/15, +1.7/8 deg
+tt, CLK40 at 51 % duty                          50.20 %   24.87 ns        31 ns     -0.8/24, -4.0/16, +1.7/8 deg
+==============================================  ========  ==============  ========  ================================
 
-The board's parts low are C_D at 5.70 pF and the tank and trap capacitors
-at -2 %, and high are C_D at 5.80 pF and the others at +2 %. With them low
-at ss_hot and 1.62 V the link bench gave 13.24 mA pp, and with them high at
-ff_cold and 1.98 V the tank went 0.085 V beyond the rail, both within their
+The board's parts low are C_D at 5.65 pF and the tank and trap capacitors
+at -2 %, and high are C_D at 5.75 pF and the others at +2 %. With them low
+at ss_hot and 1.62 V the link bench gave 13.12 mA pp, and with them high at
+ff_cold and 1.98 V the tank went 0.074 V beyond the rail, both within their
 limits.
 
 7. The model and its agreement
@@ -322,17 +354,18 @@ compares their average power. The table gives the result at the four corners.
 =======  ===========  ================  ======  =======  =================
 Corner   Model power  Transistor power  Error   Limit    Run
 =======  ===========  ================  ======  =======  =================
-tt       667.7 uW     651.6 uW          2.47 %  <= 10 %  `.ci/run` (model)
-ss_hot   536.8 uW     526.2 uW          2.02 %  <= 10 %  `.ci/run` (model)
-ss_cold  545.0 uW     536.3 uW          1.62 %  <= 10 %  `.ci/run` (model)
-ff_cold  837.9 uW     797.5 uW          5.06 %  <= 10 %  `.ci/run` (model)
+tt       660.8 uW     644.6 uW          2.51 %  <= 10 %  `.ci/run` (model)
+ss_hot   531.4 uW     520.8 uW          2.03 %  <= 10 %  `.ci/run` (model)
+ss_cold  534.6 uW     525.2 uW          1.79 %  <= 10 %  `.ci/run` (model)
+ff_cold  824.3 uW     782.7 uW          5.32 %  <= 10 %  `.ci/run` (model)
 =======  ===========  ================  ======  =======  =================
 
-The codes were 15, 14, 16 and 16. The coil current agreed within 1.6 %
-(14.96 against 14.75 mA pp at tt). The model reads high on power at every
-corner, by 9 to 40 uW, and the difference was not traced further. The FSM's
-search on the model lands within a code of the in-circuit search (15 on
-the model and 16 in circuit at tt and 1.0 uH). The model takes none to four
+The codes were 15, 14, 17 and 17. The coil current agreed within 1.7 %
+(14.83 against 14.62 mA pp at tt). The model reads high on power at every
+corner, by 9 to 42 uW, and the difference was not traced further. The FSM's
+search on the model lands within a code of the in-circuit search (15 at tt
+and 1.0 uH on both; at ss_hot and 1.62 V 14 on the model and 15 in
+circuit). The model takes none to four
 traps, each with its own L, C and Q on its command line, so both boards run
 on it (design notes, section 10.5).
 
@@ -342,18 +375,19 @@ make target. The table gives their recorded results.
 ===============================================  ==============================================  ==============  ==========================================
 Record                                           Figures                                         Make target     Result
 ===============================================  ==============================================  ==============  ==========================================
-L1 from 0.9 to 1.1 uH in 11 steps, trimmed       code, residual phase, coil current, tank swing  model-records   codes 24 to 8, phase -3.2 to +2.4 deg, 14.88 to 15.03 mA pp, no TRIM_RANGE
+L1 from 0.9 to 1.1 uH in 11 steps, trimmed       code, residual phase, coil current, tank swing  model-records   codes 24 to 8, phase -2.6 to +2.9 deg, 14.73 to 14.89 mA pp, no TRIM_RANGE
 All 32 codes, HALF off and on                    phase, coil current, tank swing, power          model-records   57 deg at code 0 to -58 deg at code 31 (HALF on), 1.7 to 5.9 deg a code
-1000 PRBS symbols at the trimmed code (15)       average power, energy per bit, coil current     model-records   669 uW, 0.267 nJ a bit, 14.96 mA pp
-Supply from 1.62 to 1.98 V, 100 PRBS symbols     average power, coil current, tank swing         model-records   554 to 787 uW, 13.47 to 16.46 mA pp
+1000 PRBS symbols at the trimmed code (15)       average power, energy per bit, coil current     model-records   662 uW, 0.265 nJ a bit, 14.83 mA pp
+Supply from 1.62 to 1.98 V, 100 PRBS symbols     average power, coil current, tank swing         model-records   549 to 779 uW, 13.34 to 16.31 mA pp
+L1 from 0.9 to 1.1 uH in 41 steps, trimmed       residual phase, its mean                        model-records   mean +0.39 deg, -3.23 to +3.38 deg
 ===============================================  ==============================================  ==============  ==========================================
 
 No record shows a miss. They were run by `make plots` on the four-trap
 board, with the block values of tt from its own model bench run, with the
-output core extracted. That model bench run gave 667.7 uW on the model
-against 651.6 uW on the transistors (2.47 %).
+output core extracted. That model bench run gave 660.8 uW on the model
+against 644.6 uW on the transistors (2.51 %).
 The model's tank swing does not include the DRV edge step or the rail
-bounce, so its overswing (at most 0.136 V at 1.1 uH and 1.8 V) is below the
+bounce, so its overswing (at most 0.127 V at 1.1 uH and 1.8 V) is below the
 transistors' and is not used for the tank_overswing row. The supply sweep
 keeps the block values of tt and changes only the supply, so it shows the
 drive's slope and not a corner.
@@ -380,7 +414,36 @@ Average power and coil current against supply, the model at the tt block values.
 
 Residual phase after trim against L1, FSM RTL on the model at the tt block values.
 
-8. Layout
+8. Trim detector timing
+=======================
+
+The quadrature sampler decides each vote of the search with one flop
+clocked by SCLK, once a carrier period, and the PD decision instant is what
+the trim centres. Its own bench places it as in the macro and sweeps the
+comparator's falling edge from 5 ns before to 5 ns after SCLK, in 0.02 ns
+steps near the decision, at a 20 ps step cap. The table gives the figures
+of the recorded CI run (schematic, `.ci/run`, quad_sampler).
+
+=======  ======================  =============================  ================================  ==========
+Corner   Decision, from SCLK     Offsets read both ways         CLK40 falling edge to decision    SCLK to PD
+=======  ======================  =============================  ================================  ==========
+tt       -0.012 ns               none                           3.788 ns                          0.34 ns
+ss_hot   -0.016 ns               none                           5.245 ns                          0.57 ns
+ss_cold  -0.159 ns               none                           3.944 ns                          0.52 ns
+ff_cold  +0.000 ns               none                           2.788 ns                          0.26 ns
+=======  ======================  =============================  ================================  ==========
+
+The decision instant follows the replica of the drive path from corner to
+corner, so each corner's row holds it within 0.3 ns of that corner's
+centred value. Run at the macro benches' own settings (reltol 1e-3, trtol
+7) instead, the same sweep at a 0.4 ns cap read ZC edges up to 3.1 ns after
+SCLK as low at tt, and moved SCLK by up to 0.39 ns from one period to the
+next. At 0.2 ns no offset was read both ways but SCLK still moved by 0.09
+to 0.21 ns (`make sampler-steps`, design notes, section 11.2). The link
+bench therefore steps at 0.1 ns and counts every misread vote of its
+search.
+
+9. Layout
 =========
 
 The output core is drawn in Magic from the kit's device generators. Each
@@ -407,19 +470,28 @@ pictures show output_stage, zc_comparator and cap_bank in that order.
 .. image:: layout_zc_comparator.png
 .. image:: layout_cap_bank.png
 
-9. Known limits
-===============
+10. Known limits
+================
 
 The points below are unmet, estimated or not simulated.
 
-* The margins at the top of the coil range are small. At 1.1 uH, 1.98 V and
-  ff_cold the tank goes 0.190 V beyond the rail with C_D at the top of its
-  0.05 pF grade, and a C_D of the common 2 % grade would miss the 0.2 V
-  limit there (design notes, section 10.6). The two-trap board misses it
-  (0.209 V) even with C_D nominal.
-* The quadrature sampler's delay moves by up to 0.3 ns from one carrier
-  period to the next, which was seen and not traced (design notes,
-  section 10.4).
+* The coil current's margin at ss_hot and 1.62 V is small. It was 13.12 mA
+  at 1.0 uH in the CI run and 13.01 mA with C_D at the bottom of its
+  tolerance (5.65 pF, other parts nominal), both where the in-circuit
+  search ended about 9 deg off resonance (design notes, section 11.6). A
+  C_D of the common 2 % grade would reach about 0.11 pF lower and so take
+  the coil current under 13 mA there, by the slope of design notes section
+  10.6, an estimate that was not simulated. At the top of the coil range
+  the tank goes 0.167 V beyond the rail with C_D at the top of its
+  tolerance and the other parts high. The two-trap board misses the 0.2 V
+  limit (0.209 V) even with C_D nominal.
+* The in-circuit search and the model's search can end one code apart at
+  a coil where the decision falls between codes. At ss_hot, 1.62 V and
+  1.0 uH the link's search ended at code 15 with -9.1 deg, where the model
+  chose 14 (-3.2 deg on the transistors), which leaves the coil current
+  0.12 mA over its limit. At 1.05 uH, ss_cold and 1.98 V the link ended at
+  13 (+1.2 deg), where the model chose 12 (+6.3 deg) (design notes,
+  section 11.6).
 * ngspice has no periodic noise analysis and its devices are silent in
   transient. No figure here is a noise figure, and no noise estimate has
   been made.

@@ -943,7 +943,10 @@ gave the next table.
      - 0.37 ns
 
 At 0.4 ns a ZC edge up to about 3 ns after SCLK could be read as low,
-which is the failure of note 11.1. At 0.2 ns the flop decides right but
+which is the failure of note 11.1. `make sampler-steps` ran the same sweep
+at every corner: at 0.4 ns only tt read offsets both ways, and SCLK moved
+by 0.29 to 0.39 ns from period to period at every corner; at 0.2 ns ff_cold
+read a 0.007 ns span both ways and SCLK moved by 0.09 to 0.21 ns. At 0.2 ns the flop decides right but
 SCLK itself moves 0.06 ns early on average and up to 0.09 ns from one
 period to the next (0.15 ns at ss_cold and ss_hot), because the RC node
 that sets the sampler's delay is integrated coarsely. That is the spread
@@ -1027,3 +1030,113 @@ At 5.7 pF, ss_hot, 1.62 V and 1.0 uH the link at a 0.2 ns cap gave
 13.26 mA, and with C_D at 5.65 pF and the tank and trap capacitors at
 -2 % 13.12 mA. The recorded runs at the tolerance ends are those of `make
 link-cd-ends` (note 11.6).
+
+11.6 The chosen settings on the final board
+-------------------------------------------
+
+With C_D of 5.7 pF and the link at 0.1 ns, the failing case and the
+longest link case of CI (ff_cold, 1.98 V, 1.0 uH) were run at the chosen
+cap and at half of it. The table gives the result. The runs shared the
+machine with up to 13 others, so their CPU is a comparison within the
+batch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Step cap
+     - Code
+     - Residual phase after the search
+     - PD misreads, of votes judged
+     - Odd DRV half periods
+     - Coil current
+     - Tank beyond the rail
+     - CPU
+   * - 1.05 uH, ss_cold, 1.98 V
+     - 0.1 ns
+     - 13
+     - +1.16 deg
+     - 0 of 72
+     - 0
+     - 16.41 mA
+     - 0.108 V
+     - 327 s
+   * - 1.05 uH, ss_cold, 1.98 V
+     - 0.05 ns
+     - 13
+     - +1.17 deg
+     - 0 of 72
+     - 0
+     - 16.41 mA
+     - 0.108 V
+     - 499 s
+   * - 1.0 uH, ff_cold, 1.98 V
+     - 0.1 ns
+     - 17
+     - +2.38 deg
+     - 0 of 75
+     - 0
+     - 16.52 mA
+     - 0.061 V
+     - 363 s
+   * - 1.0 uH, ff_cold, 1.98 V
+     - 0.05 ns
+     - 17
+     - +2.39 deg
+     - 0 of 75
+     - 0
+     - 16.51 mA
+     - 0.061 V
+     - 507 s
+
+At the failing case the trim bench (model's search, transistors at its
+code) chose 12 and left +6.3 deg, with the model's best code 13, so the
+in-circuit search ends one code from the model's choice, at the better
+code. The failing case's wish that both end at the model's code is
+therefore not met. The two searches decide the last bit on opposite sides
+of a tank phase that lies within about 1 deg of the PD decision.
+
+In the CI run the in-circuit search at ss_hot, 1.62 V and 1.0 uH ended at
+code 15 with -9.1 deg, where the model chose 14 (-3.2 deg on the
+transistors). The coil current there is 13.12 mA, and 13.01 mA with C_D at
+5.65 pF and the other parts nominal (-8.6 deg), the smallest margin of any
+run here. With C_D at 5.65 pF and the tank and trap capacitors at -2 % the
+search ended at code 15 with -3.3 deg and 13.12 mA. At a 0.2 ns cap the
+same nominal case had ended at code 14 (-3.3 deg, 13.26 mA). The residual
+phase of the search runs from about -9 deg at ss_hot to about +8 deg at the
+cold corners at 1.1 uH, a spread between corners that centring XRCMP
+cannot narrow.
+
+With the new block values and C_D of 5.7 pF the model's search over 41
+coils at tt leaves a mean residual phase of +0.39 deg (-3.23 to +3.38 deg),
+so XRCMP stays at 59 um.
+
+The runs of `make link-cd-ends`, with C_D at the ends of its tolerance and
+the other board parts at the crossings' ends, gave the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code
+     - Residual phase after the search
+     - Coil current
+     - Tank beyond the rail
+   * - 1.1 uH, 1.98 V, ff_cold, C_D 5.75 pF, parts +2 %
+     - 7
+     - +8.0 deg
+     - 16.48 mA
+     - 0.167 V
+   * - 1.1 uH, 1.98 V, ss_cold, C_D 5.75 pF, parts +2 %
+     - 7
+     - +7.5 deg
+     - 16.42 mA
+     - 0.159 V
+   * - 1.0 uH, 1.62 V, ss_hot, C_D 5.65 pF, parts -2 %
+     - 15
+     - -3.3 deg
+     - 13.12 mA
+     - 0.022 V
+
+Every link row was met in these runs, with no misread vote and no odd
+half period.

@@ -38,39 +38,55 @@ the margins, the model's long records and the plots.
 
 | Figure | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|
-| Coil current at the fundamental | at least 13 mA pp at 1.62 V | 13.38 mA pp | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
-| Tank beyond the chip's rails | at most 0.2 V at 1.98 V | 0.073 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
-| Chip VDD and VSS bounce beside it | printed | 0.023 V and 0.021 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
-| Tank pad clamp conduction, worst carrier cycle | at most 1 uA (own row) | 1.5 nA | ss_cold, 1.98 V | extracted core | `.ci/run` (link) |
-| Third harmonic of coil current | at most -30 dBc | -57.1 dBc | ss_cold, 1.98 V | extracted core | `.ci/run` (link) |
-| Envelope back to 80 % after a reversal | at most 350 ns | 306 ns | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
+| Coil current at the fundamental | at least 13 mA pp at 1.62 V | 13.12 mA pp | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
+| Tank beyond the chip's rails | at most 0.2 V at 1.98 V | 0.061 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
+| Chip VDD and VSS bounce beside it | printed | 0.023 V and 0.020 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
+| Tank pad clamp conduction, worst carrier cycle | at most 1 uA (own row) | 0.9 nA | ff_cold, 1.62 V | extracted core | `.ci/run` (link) |
+| Third harmonic of coil current | at most -30 dBc | -57.1 dBc | tt, 1.62 V | extracted core | `.ci/run` (link) |
+| Envelope back to 80 % after a reversal | at most 350 ns | 306 ns | ss_hot, 1.98 V | extracted core | `.ci/run` (link) |
 | Symbol errors after in-circuit trim | 0 | 0 of 12 | every corner, 1.62 and 1.98 V, and tt at 1.8 V | extracted core | `.ci/run` (link) |
-| Average power, random BPSK | at most 1600 uW | 642.5 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
-| Steady carrier's power | printed | 788.8 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
-| Energy per bit (stretch) | at most 0.36 nJ | 0.257 nJ | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
-| DRV duty cycle, untrimmed | 50 +/- 1.5 % | 50.50 % | ss_cold | extracted core | `.ci/run` (driver) |
-| DRV duty cycle, 10 mismatch samples | 50 +/- 1.5 % | 50.25 % | tt | extracted core | `.ci/run` (driver) |
-| Shortest DRV pulse at reversals | at least 24 ns (own row) | 24.73 ns | ss_cold | extracted core | `.ci/run` (driver) |
+| Average power, random BPSK | at most 1600 uW | 644.2 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
+| Steady carrier's power | printed | 791.4 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
+| Energy per bit (stretch) | at most 0.36 nJ | 0.258 nJ | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
+| Residual tank phase after the in-circuit search (own row) | at most 12 deg | 9.07 deg | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
+| Search votes that PD read against ZC (own row) | 0 | 0 of 60 to 81 judged | every corner, 1.62 and 1.98 V, and tt at 1.8 V | extracted core | `.ci/run` (link) |
+| DRV half periods other than 25 ns (own rows) | 0 | 0 | search, trim and model carriers, driver carrier | extracted core | `.ci/run` (link, trim, model, driver) |
+| DRV duty cycle, untrimmed | 50 +/- 1.5 % | 50.49 % | ss_cold | extracted core | `.ci/run` (driver) |
+| DRV duty cycle, 10 mismatch samples | 50 +/- 1.5 % | 50.24 % | tt | extracted core | `.ci/run` (driver) |
+| Shortest DRV pulse at reversals | at least 24 ns (own row) | 24.71 ns | ss_cold | extracted core | `.ci/run` (driver) |
 | Bias start-up to 5 % | at most 1000 ns | 342 ns | ss_cold | extracted comparator | `.ci/run` (bias) |
-| Residual tank phase, code chosen by the FSM on the model | at most 12 deg | 7.14 deg | ss_cold, L1 1.1 uH | model, then extracted core | `.ci/run` (trim) |
+| Residual tank phase, code chosen by the FSM on the model | at most 12 deg | 5.31 deg | ss_hot, L1 1.1 uH | model, then extracted core | `.ci/run` (trim) |
+| PD decision window of the sampler (own row) | at most 0.1 ns | none at 0.02 ns steps | every corner | schematic | `.ci/run` (quad_sampler) |
+| CLK40 falling edge to the PD decision (own rows) | centred value +/- 0.3 ns | 3.788, 5.245, 3.944 and 2.788 ns, each its centred value | tt, ss_hot, ss_cold, ff_cold | schematic | `.ci/run` (quad_sampler) |
 | Output stage on-resistance (own row) | at most 50 Ohm | 44.9 Ohm | ss_cold | extracted | `.ci/run` (output_stage) |
 | Comparator offset, 10 mismatch samples (own row) | at most 10 mV | 4.65 mV | tt | extracted | `.ci/run` (zc_comparator) |
 | Smallest bank step, 10 mismatch samples (own row) | at least 0.4 pF | 0.639 pF | tt | extracted | `.ci/run` (cap_bank) |
-| Model against transistors on power | within 10 % | 5.06 % | ff_cold | model and extracted core | `.ci/run` (model) |
+| Model against transistors on power | within 10 % | 5.32 % | ff_cold | model and extracted core | `.ci/run` (model) |
 | Failures of the self-checking FSM bench | 0 | 0 of 59 checks | tt block values | RTL on the model | `.ci/run` (fsm) |
 | Unknown FSM outputs after reset | 0 | 0 in 54 cases | every mode | RTL in Icarus | `.ci/run` (fsm_reset) |
 | FSM route and DRC violations | 0 | 0 | sky130_fd_sc_hd | routed FSM | `.ci/run` (fsm_flow) |
 | FSM setup and hold slack, 5 % derate | at least 0 ns | 3.244 ns and 0.156 ns | slow and fast | routed FSM | `.ci/run` (fsm_flow) |
 
-At tt the coil carries 15.00 mA pp for 642.5 uW with random BPSK, about
-23 uA pp per uW, and the model's record of 1000 PRBS symbols at the same
-corner gives 668.6 uW and 0.267 nJ a bit (`make plots`, datasheet section
-7). The in-circuit trim of the link bench lands at codes 14 to 17 at
-1.0 uH, and at 22 to 27 and 7 to 9 at the coil range ends (section 2). The
-FSM searching on the model chooses 8 to 26 over the three coils and four
-corners (tt: 24, 15 and 8 for 0.9, 1.0 and 1.1 uH). TX_EN must stay low
-until 5 ms after VDD is stable, so that VMID has settled before the tank
-swings.
+The worst coil current comes from an in-circuit search that ended one code
+later than the model's choice, 9.1 deg off resonance, which costs about
+1 % of the current. At tt the coil carries 14.90 mA pp for 644.2 uW with
+random BPSK, about 23 uA pp per uW. The model's record of 1000 PRBS
+symbols at the same corner gives 661.6 uW and 0.265 nJ a bit (`make
+plots`, datasheet section 7). The in-circuit trim of the link bench lands
+at codes 14 to 17 at 1.0 uH, and at the codes of section 2 across the coil
+range. The FSM searching on the model chooses
+8 to 26 over the three coils and four corners (tt: 24, 15 and 8 for 0.9,
+1.0 and 1.1 uH). TX_EN must stay low until 5 ms after VDD is stable, so
+that VMID has settled before the tank swings.
+
+Every bench whose result hinges on a flop's or a comparator's decision
+steps finely enough to resolve it, as chosen by its own figures at half the
+step (design notes, section 11): the link at 0.1 ns, the drive and tank
+characterisation at 0.1 ns, the quadrature sampler's own bench at 20 ps,
+and the trim, model and driver benches at 0.4 ns, where a count of odd DRV
+half periods holds their toggles. The step cap of a link, trim, model or
+driver run is the bench parameter `step_cap`, for example `--at
+step_cap=0.05n`.
 
 The board parts are listed below, and VDD and VSS each take two pads with
 a 1 nH bond wire apiece.
@@ -85,34 +101,56 @@ a 1 nH bond wire apiece.
 | VMID bypass | 10 nF | the same |
 
 The two-trap board runs on the same macro. On it the batch of runs in the
-design notes (section 10.7) gave 700.7 uW at tt with random data (0.280 nJ a bit, about 22 uA pp per uW)
-and 0.209 V beyond the rail at 1.1 uH, 1.98 V and ff_cold, a miss of the
-0.2 V limit.
+design notes (section 10.7) gave 700.7 uW at tt with random data (0.280 nJ
+a bit, about 22 uA pp per uW) and 0.209 V beyond the rail at 1.1 uH,
+1.98 V and ff_cold, a miss of the 0.2 V limit. That batch had the
+four-trap board's C_D at 5.75 pF and the links at a 0.4 ns step, and was
+not re-run since.
 
-## 2. Coil range ends
+## 2. Across the coil range
 
-The specification's rows are held at 1.0 uH in CI. The make targets
-`link-l1-low` (0.9 uH at 1.62 V) and `link-l1-high` (1.1 uH at 1.98 V) run
-the link bench at every corner with the output core extracted. Their
-recorded run (their own signoff sim command, in the batch of design notes
-section 10.7), on the design of section 1, gave the table below. The tank
-swing grows with L1 at a fixed coil current, so the 1.1 uH end at 1.98 V
-is the hardest case for the 0.2 V limit (design notes, sections 3.5 and
-10.6).
+The specification's rows are held at 1.0 uH in CI. `make link-l1-sweep`
+runs the link bench at L1 of 0.90, 0.95, 1.00, 1.05 and 1.10 uH at every
+corner and both supply ends with the output core extracted, beside the trim
+bench at each case for the model's code, and gathers both in one table.
+Its recorded run, on the design of section 1, gave the table below. Each
+cell gives the in-circuit code and the model's code, the residual phase
+after the in-circuit search, the coil current and the tank beyond the
+chip's rail.
 
-| Case | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Corner, supply | 0.90 uH | 0.95 uH | 1.00 uH | 1.05 uH | 1.10 uH |
 |---|---|---|---|---|---|
-| Coil current, 0.9 uH, 1.62 V | 13.47 mA | 13.37 mA | 13.57 mA | 13.63 mA | at least 13 mA |
-| Trim code, 0.9 uH | 25 | 22 | 27 | 26 | 3 to 28 |
-| Tank beyond rail, 1.1 uH, 1.98 V | 0.169 V | 0.159 V | 0.169 V | 0.178 V | at most 0.2 V |
-| Trim code, 1.1 uH | 8 | 7 | 9 | 9 | 3 to 28 |
-| Tank clamp conduction, worst cycle, 1.1 uH | 0.8 nA | 1.4 nA | 1.7 nA | 0.8 nA | at most 1 uA |
+| tt, 1.62 V | 24/24, -0.9 deg, 13.41 mA, -0.044 V | 19/19, +2.1 deg, 13.39 mA, -0.002 V | 15/15, +2.1 deg, 13.37 mA, 0.040 V | 12/11, -2.5 deg, 13.34 mA, 0.080 V | 8/8, +1.5 deg, 13.33 mA, 0.123 V |
+| tt, 1.98 V | 24/24, -0.9 deg, 16.47 mA, -0.049 V | 19/19, +2.1 deg, 16.45 mA, 0.002 V | 15/15, +2.1 deg, 16.42 mA, 0.054 V | 12/12, -2.4 deg, 16.38 mA, 0.105 V | 8/8, +1.6 deg, 16.37 mA, 0.157 V |
+| ss_hot, 1.62 V | 22/22, -5.2 deg, 13.25 mA, -0.054 V | 18/18, -5.6 deg, 13.23 mA, -0.013 V | 15/14, -9.1 deg, 13.12 mA, 0.031 V | 11/11, -5.1 deg, 13.22 mA, 0.071 V | 8/8, -5.5 deg, 13.19 mA, 0.107 V |
+| ss_hot, 1.98 V | 22/22, -5.2 deg, 16.30 mA, -0.061 V | 18/18, -5.6 deg, 16.27 mA, -0.011 V | 14/14, -3.3 deg, 16.31 mA, 0.044 V | 11/11, -5.0 deg, 16.26 mA, 0.096 V | 8/8, -5.4 deg, 16.21 mA, 0.140 V |
+| ss_cold, 1.62 V | 27/26, +0.8 deg, 13.43 mA, -0.040 V | 22/21, -0.3 deg, 13.40 mA, 0.001 V | 17/17, +2.0 deg, 13.37 mA, 0.042 V | 13/12, +1.1 deg, 13.34 mA, 0.083 V | 9/9, +2.3 deg, 13.31 mA, 0.124 V |
+| ss_cold, 1.98 V | 27/26, +0.8 deg, 16.51 mA, -0.046 V | 21/21, +4.5 deg, 16.42 mA, 0.001 V | 17/17, +2.0 deg, 16.43 mA, 0.054 V | 13/12, +1.2 deg, 16.41 mA, 0.108 V | 9/9, +2.4 deg, 16.37 mA, 0.157 V |
+| ff_cold, 1.62 V | 26/26, +5.0 deg, 13.48 mA, -0.037 V | 21/21, +4.8 deg, 13.46 mA, 0.003 V | 17/16, +2.4 deg, 13.47 mA, 0.046 V | 13/12, +1.6 deg, 13.44 mA, 0.089 V | 9/9, +2.8 deg, 13.41 mA, 0.130 V |
+| ff_cold, 1.98 V | 26/26, +5.0 deg, 16.53 mA, -0.041 V | 21/21, +4.8 deg, 16.50 mA, 0.009 V | 17/17, +2.4 deg, 16.52 mA, 0.061 V | 13/12, +1.6 deg, 16.49 mA, 0.115 V | 9/9, +2.9 deg, 16.45 mA, 0.166 V |
 
-Every other row of the link bench is met at both ends. With C_D at the high
-end of its 0.05 pF grade (5.8 pF) the tank goes 0.190 V beyond the rail at
-ff_cold and 0.177 V at ss_cold, and with it at the low end (5.7 pF) the
-coil current at ss_hot, 1.62 V and 1.0 uH is 13.26 mA, both from single
-link runs recorded in the design notes (section 10.6).
+Every link row, the in-circuit residual phase row among them, was met in
+all 40 runs, and no run misread a vote or had an odd DRV half period. The
+worst cases are the coil current at 1.0 uH, ss_hot and 1.62 V (13.12 mA,
+where the search ended one code from the model's choice, 9.1 deg off
+resonance) and the tank at 1.1 uH, ff_cold and 1.98 V (0.166 V). The
+in-circuit search ended one code from the model's choice in 10 of the 40
+cases. The tank swing grows with L1 at a fixed coil current, so the 1.1 uH
+end at 1.98 V is the hardest case for the 0.2 V limit, and the 0.9 uH end
+at 1.62 V sets the least coil current after 1.0 uH at ss_hot. The cases of
+`make link-l1-low` and `make link-l1-high` are the sweep's 0.90 uH at
+1.62 V and 1.10 uH at 1.98 V. The sweep took 250 min of CPU for its 80
+runs on 8 cores shared with the crossings.
+
+C_D is a 5.7 pF C0G part of tolerance code A, so it lies between 5.65 and
+5.75 pF. `make link-cd-ends` runs C_D at the ends of that tolerance with
+the tank and trap capacitors at the crossings' ends. With C_D at 5.75 pF
+and the others at +2 % the tank went 0.167 V beyond the rail at 1.1 uH,
+1.98 V and ff_cold and 0.159 V at ss_cold. With C_D at 5.65 pF and the
+others at -2 % the coil current at 1.0 uH, 1.62 V and ss_hot was 13.12 mA.
+A single run with C_D at 5.65 pF and the other parts nominal there gave
+13.01 mA, with the search again 8.6 deg off, the smallest margin seen
+(design notes, section 11.6).
 
 ## 3. Corner crossings
 
@@ -122,26 +160,26 @@ transistors and with CLK40 at its duty ends, from `sweeps/crossings.toml`.
 The link bench runs where the board's parts set its amplitude rows. The
 output core is extracted, and the trim bench's FSM chooses its code on the
 model as in the sign-off. Every case met its limit in the recorded run of
-the target's commands (in the batch of design notes section 10.7) on the
-design of section 1, given below.
+the target on the design of section 1, given below with the signed residual
+phase and the code.
 
 | Case | DRV duty | Shortest pulse | Bias start-up | Residual phase / code at 0.9, 1.0, 1.1 uH |
 |---|---|---|---|---|
-| sf, 85 C, 1.62 V | 50.34 % | 24.80 ns | 211 ns | 1.2/24, 4.3/16, 4.7/9 deg |
-| sf, -20 C, 1.98 V | 50.28 % | 24.82 ns | 29 ns | 1.1/24, 1.9/15, 1.6/8 deg |
-| fs, 85 C, 1.62 V | 50.12 % | 24.90 ns | 169 ns | 3.9/23, 6.5/14, 7.6/7 deg |
-| fs, -20 C, 1.98 V | 50.12 % | 24.90 ns | 34 ns | 4.0/23, 6.6/14, 7.8/7 deg |
-| ff, 85 C, 1.62 V | 50.29 % | 24.83 ns | 32 ns | 1.2/24, 1.7/15, 1.3/8 deg |
-| ss, 85 C, 1.62 V, resistors and capacitors low | 50.23 % | 24.87 ns | 352 ns | 4.2/26, 1.4/17, 1.6/9 deg |
-| ss_hot, board parts low | 50.27 % | 24.83 ns | 108 ns | 0.4/22, 3.8/15, 6.3/9 deg |
-| ff_cold, board parts high | 50.16 % | 24.90 ns | 22 ns | 3.9/25, 6.3/15, 7.5/7 deg |
-| tt, CLK40 at 49 % duty | 50.20 % | 24.87 ns | 31 ns | 4.1/23, 1.6/15, 8.0/7 deg |
-| tt, CLK40 at 51 % duty | 50.21 % | 24.88 ns | 31 ns | 1.3/24, 1.6/15, 1.1/8 deg |
+| sf, 85 C, 1.62 V | 50.32 % | 24.79 ns | 211 ns | -0.7/24, -3.8/16, -4.2/9 deg |
+| sf, -20 C, 1.98 V | 50.28 % | 24.83 ns | 29 ns | -0.6/24, +2.4/15, +2.1/8 deg |
+| fs, 85 C, 1.62 V | 50.15 % | 24.89 ns | 169 ns | +4.3/23, +1.8/15, +1.3/8 deg |
+| fs, -20 C, 1.98 V | 50.17 % | 24.90 ns | 34 ns | +4.5/23, +7.1/14, +8.4/7 deg |
+| ff, 85 C, 1.62 V | 50.31 % | 24.82 ns | 32 ns | -0.7/24, +2.2/15, +1.9/8 deg |
+| ss, 85 C, 1.62 V, resistors and capacitors low | 50.21 % | 24.87 ns | 352 ns | +4.7/26, +1.9/17, +2.2/9 deg |
+| ss_hot, board parts low | 50.25 % | 24.86 ns | 108 ns | -5.3/23, -3.3/15, -5.7/9 deg |
+| ff_cold, board parts high | 50.16 % | 24.89 ns | 22 ns | +4.4/25, +6.8/15, +8.0/7 deg |
+| tt, CLK40 at 49 % duty | 50.23 % | 24.87 ns | 31 ns | +4.5/23, +2.1/15, +1.7/8 deg |
+| tt, CLK40 at 51 % duty | 50.20 % | 24.87 ns | 31 ns | -0.8/24, -4.0/16, +1.7/8 deg |
 
-The board's parts low are C_D at 5.70 pF and the tank and trap capacitors
-at -2 %, and high are C_D at 5.80 pF and the others at +2 %. With them low
-at ss_hot and 1.62 V the coil current is 13.24 mA (at least 13 mA), and
-with them high at ff_cold and 1.98 V the tank goes 0.085 V beyond the rail
+The board's parts low are C_D at 5.65 pF and the tank and trap capacitors
+at -2 %, and high are C_D at 5.75 pF and the others at +2 %. With them low
+at ss_hot and 1.62 V the coil current is 13.12 mA (at least 13 mA), and
+with them high at ff_cold and 1.98 V the tank goes 0.074 V beyond the rail
 (at most 0.2 V). The limits are the specification's: duty 50 +/- 1.5 %, no
 DRV pulse under 24 ns, bias start-up within 1000 ns, residual phase at most
 12 deg.
@@ -223,8 +261,9 @@ Pass the tests of the measurement code:
     make test
 
 `make model-records` runs the model's long records (L1 in 11 steps with the
-trim at each, all 32 codes, 1000 PRBS symbols, the supply sweep) with the
-block values of `CORNER`, and `make plots` makes the datasheet's plots
+trim at each, all 32 codes, 1000 PRBS symbols, the supply sweep, and the
+search over 41 coils whose mean residual phase centres the PD decision)
+with the block values of `CORNER`, and `make plots` makes the datasheet's plots
 (it installs matplotlib with pip when it is missing). Every bench runs the
 two-trap board of the previous release when given `--at traps=2 --at
 cd=6.2p`, for example `signoff sim signoff/dock_coil.toml link --corner tt
@@ -237,9 +276,12 @@ example (block values of the typical corner):
     vvp -n build/model/run/model_run.vvp +params=model/params_tt.par +mode=trim +l1=1.05e-6 +traps=2 +cd=6.2e-12
 
 `make signoff` runs every bench at every corner, `make sweeps` runs the
-cases beyond CI (the ends of the coil range at every corner and the
-divide-by-2 flop's other start phase), and `make crossings` runs the corner
-crossings. `.ci/run` builds, tests and runs `signoff run` on each
+cases beyond CI (the link across the coil range at every corner and both
+supply ends beside the model's code, `make link-l1-sweep`, which gathers
+its table in `build/sweeps/link_l1/table.csv`; C_D at its tolerance ends,
+`make link-cd-ends`; the sampler's sweep at the macro benches' own steps,
+`make sampler-steps`; the ends of the coil range and the divide-by-2 flop's
+other start phase), and `make crossings` runs the corner crossings. `.ci/run` builds, tests and runs `signoff run` on each
 configuration in `signoff/`. What is not met or not built yet is listed in
 `signoff/pending`.
 
@@ -255,7 +297,7 @@ The files are grouped as follows.
 | `model/` | the real-number model of driver and tank, its runner, and the typical block values that the FSM bench reads (generated by `make model/params_tt.par`) |
 | `flow/` | the FSM's OpenROAD flow settings, constraints and timing scripts |
 | `benches/` | ngspice testbenches, the tester sequence in SystemVerilog |
-| `dockcoil/` | measurement code that turns waveforms into figures, the block simulations that set the model, the model, trim and logic benches, the model's records, the finger merge of the extraction, and the plots |
+| `dockcoil/` | measurement code that turns waveforms into figures, the block simulations that set the model, the model, trim, sampler and logic benches, the model's records, the sweep table, the finger merge of the extraction, and the plots |
 | `tests/` | tests of the measurement code, with their inputs and the planted faults in `tests/cases/` |
 | `signoff/` | the sign-off configurations (the macro and each drawn block), the locked limits and the pending list |
 | `sweeps/` | the configuration of the corner crossings |
