@@ -205,27 +205,33 @@ and `doc/layout_cap_bank.png`, made from the built GDS by `make layout-png`.
 
 ## 5. Sign-off time
 
-The whole `.ci/run` of section 6 took 1520 s of wall time on 8 cores and
-6575 s of CPU. The macro's configuration took 765 s for its rows and 592 s
-for its three planted faults. The table gives each bench's runs, each run's
-span from its first file to its last on 8 busy cores (one ngspice or Icarus
-thread a run, so the span bounds its CPU), and its time-out.
+The whole `.ci/run` of section 6 took 1102 s of wall time on 8 cores and
+5881 s of CPU (user and system), 67 % of the 8 cores. The macro's
+configuration took 824 s for its rows and 152 s for its three planted
+faults. The table gives each bench's runs, each run's span from its first
+file to its last on 8 busy cores (one ngspice or Icarus thread a run, so
+the span bounds its CPU), and its time-out.
 
 | Bench | Runs | Each | In all | Time-out |
 |---|---|---|---|---|
-| link | 9 | 386 to 662 s | 4012 s | 30 min |
-| model | 4 | 192 to 270 s | 879 s | 30 min |
-| trim | 12 | 70 to 122 s | 1085 s | 30 min |
-| driver | 14 | 20 to 28 s | 315 s | 10 min |
-| fsm_flow | 1 | 145 s | 145 s | 15 min |
-| fsm | 1 | 15 s | 15 s | 5 min |
-| bias | 4 | 5 to 6 s | 22 s | 10 min |
+| link | 9 | 416 to 829 s | 4307 s | 30 min |
+| trim | 12 | 104 to 124 s | 1354 s | 30 min |
+| quad_sampler | 4 | 165 to 175 s | 680 s | 10 min |
+| model | 4 | 149 to 190 s | 679 s | 30 min |
+| driver | 14 | 17 to 24 s | 282 s | 10 min |
+| fsm_flow | 1 | 123 s | 123 s | 15 min |
+| fsm | 1 | 11 s | 11 s | 5 min |
+| bias | 4 | 4 to 5 s | 19 s | 10 min |
 | fsm_reset | 1 | 1 s | 1 s | 5 min |
 
-A link run took 250 to 465 s of CPU in the batches of design notes section
-10, measured with the shell's time. The longest span stays within half of
-the link's time-out. The model bench is longer than before because its
-pattern holds 12 symbols instead of 10.
+The machine was not idle during that run. Two test runs and about ten
+single-thread ngspice runs of other work shared it, and the 829 s link run
+(at tt and 1.8 V) overlapped six of them. The other eight link runs took
+416 to 476 s. The earlier whole run on the same circuits, shared with three
+or four other runs, took 990 s of wall time and 5161 s of CPU, with link
+runs of 279 to 380 s. Every span stays within half of its bench's time-out.
+The sampler fault is caught on the quadrature sampler's own bench in 152 s,
+where re-running the 12 trim cases for it took 592 s before.
 
 ## 6. Continuous integration
 
@@ -234,13 +240,12 @@ Icarus, Verilator, Magic, OpenROAD, Yosys, `$PDK_ROOT` and `$FLOW_HOME`),
 builds the co-simulation models, the layout and the merged extraction, runs
 the tests, then `signoff run` on each configuration in `signoff/`, and
 prints the pending list. Its recorded run, on a clean clone with an empty
-HOME, passed 214 tests and ended SIGNOFF PASS for every configuration, the
+HOME, passed 247 tests and ended SIGNOFF PASS for every configuration, the
 macro's: "SIGNOFF PASS dock_coil: 3 passed; not applicable: logic,
-liberty, arcs, reference, rebuilt, goals", with 19 of 19 rows and its three
+liberty, arcs, reference, rebuilt, goals", with 31 of 31 rows and its three
 planted faults caught, and output_stage's layout fault caught in its own
 configuration. The pending list is empty. The same figures, to the last
-digit, came from an earlier whole run on the same circuits that shared the
-machine with other runs (1657 s of wall time).
+digit, came from the earlier whole run of section 5.
 
 ## 7. Use
 
