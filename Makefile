@@ -112,7 +112,7 @@ fsm-flow:
 
 MODEL_OUT := build/model/$(CORNER)
 
-.PHONY: model-params model-records plots
+.PHONY: model-params model-records model-qpsk-record plots
 
 model-params: rtl extract
 	signoff sim $(CONFIG) model_params --corner $(CORNER) --out $(MODEL_OUT)/params
@@ -127,10 +127,15 @@ model/params_tt.par: model-params
 model-records: model-params
 	$(PYTHON) -m dockcoil.model_records all $(MODEL_OUT)/model.par $(MODEL_OUT)/records
 
+# QPSK record beside the BPSK one, at the same code
+model-qpsk-record: model-params
+	$(PYTHON) -m dockcoil.model_records qpsk $(MODEL_OUT)/model.par $(MODEL_OUT)/records
+
 # matplotlib is not on the machine image, so the target installs it.
 plots: rtl extract
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model
 	signoff sim $(CONFIG) trim --corner tt --at l1=1.0u --out build/plots/trim
+	signoff sim $(CONFIG) qpsk --corner tt --at vdd=1.8 --out build/plots/qpsk
 	$(PYTHON) -m dockcoil.model_records all build/plots/model/spec/model/tt/model.par build/plots/records
 	$(PYTHON) -m dockcoil.plots build/plots doc

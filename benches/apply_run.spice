@@ -4,7 +4,8 @@
 * Included after the models, the cells, board.spice, coil_driver.spice,
 * trim_fsm.spice, setup.spice and a stimulus that sets the trim code
 * (set0 to set4, each 0 or 1), the DATA source and t_stop. Transmit mode
-* from the operating point, so VMID is settled, with DATA held.
+* from the operating point, so VMID is settled, with DATA, DATA_Q and
+* QPSK_EN held low.
 
 * --------------------------------------------------------------------------
 * Control pins through 50 Ohm
@@ -27,6 +28,8 @@ RSET3   set3_s set3   50
 VSET4   set4_s 0      {set4*vdd}
 RSET4   set4_s set4   50
 RDATA   data_s data   50
+RDATAQ  data_s data_q 50
+RQPSK   data_s qpsk_en 50
 
 * named apart from the chip node vdd, whose saved vector would shadow it
 .csparam supply    = {vdd}

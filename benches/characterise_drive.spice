@@ -18,6 +18,8 @@ VTRIM   trim_s 0      0
 RTRIM   trim_s trim_en 50
 VDATA   data_s 0      0
 RDATA   data_s data   50
+RDATAQ  data_s data_q 50
+RQPSK   data_s qpsk_en 50
 VBIAS   bias_s 0      0
 RBIAS   bias_s bias_en 50
 
@@ -33,7 +35,7 @@ RBH     bank_hi half  50
 * --------------------------------------------------------------------------
 * Analog blocks
 * --------------------------------------------------------------------------
-XSEL    clk40 data tx_en trim_en rst_n ph vdd vss phase_select
+XSEL    clk40 data data_q qpsk_en tx_en trim_en rst_n ph vdd vss phase_select
 XPRE    ph pre vdd vss predriver
 XOUT    pre drv vdd vss output_stage
 XDEC    vdd vss decap

@@ -25,6 +25,8 @@ VTRIM   trim_s 0      0
 RTRIM   trim_s trim_en 50
 VDATA   data_s 0      0
 RDATA   data_s data   50
+RDATAQ  data_s data_q 50
+RQPSK   data_s qpsk_en 50
 
 * Disabled comparator output, low in transmit mode
 VZC     zc_s   0      0
@@ -33,7 +35,7 @@ RZC     zc_s   zc     50
 * --------------------------------------------------------------------------
 * Drive path and sampler
 * --------------------------------------------------------------------------
-XSEL    clk40 data tx_en trim_en rst_n ph vdd_front vss phase_select
+XSEL    clk40 data data_q qpsk_en tx_en trim_en rst_n ph vdd_front vss phase_select
 XPRE    ph pre vdd_front vss predriver
 XQS     clk40 ph zc pd vdd_front vss quad_sampler
 XOUT    pre drv vdd_stage vss output_stage

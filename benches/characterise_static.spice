@@ -18,6 +18,8 @@ VLOW    pin_lo 0      0
 VHIGH   pin_hi 0      {vdd}
 RCLK    pin_lo clk40  50
 RDATA   pin_lo data   50
+RDATAQ  pin_lo data_q 50
+RQPSK   pin_lo qpsk_en 50
 RTX     pin_lo tx_en  50
 RTRIM   pin_lo trim_en 50
 RRST    pin_hi rst_n  50
@@ -32,7 +34,7 @@ RBH     pin_hi half   50
 * --------------------------------------------------------------------------
 * Analog blocks, pads and the coil's DC path
 * --------------------------------------------------------------------------
-XSEL    clk40 data tx_en trim_en rst_n ph vdd vss phase_select
+XSEL    clk40 data data_q qpsk_en tx_en trim_en rst_n ph vdd vss phase_select
 XPRE    ph pre vdd vss predriver
 XOUT    pre drv vdd vss output_stage
 XDEC    vdd vss decap

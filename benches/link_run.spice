@@ -9,6 +9,11 @@
 .include tester.spice
 .include setup.spice
 
+* QPSK pins, held low in BPSK
+VQLOW   qlow_s 0      0
+RDATAQ  qlow_s data_q 50
+RQPSK   qlow_s qpsk_en 50
+
 * named apart from the chip node vdd, whose saved vector would shadow it
 .csparam supply    = {vdd}
 .csparam f_carrier = {f_carrier}

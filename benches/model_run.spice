@@ -1,10 +1,11 @@
 * ==========================================================================
-* model_run.spice    Whole macro sending a seeded BPSK pattern
+* model_run.spice    Whole macro sending a seeded data pattern
 * ==========================================================================
 * Included after the models, the cells, board.spice, coil_driver.spice,
 * trim_fsm.spice, setup.spice and a stimulus that sets the trim code
-* (set0 to set4, each 0 or 1), the DATA source and t_stop. Transmit mode
-* from the operating point, so VMID is settled.
+* (set0 to set4, each 0 or 1), the DATA, DATA_Q and QPSK_EN sources
+* (data_s, dataq_s and qpsk_s) and t_stop. Transmit mode from the operating
+* point, so VMID is settled.
 
 * --------------------------------------------------------------------------
 * Control pins through 50 Ohm
@@ -27,6 +28,8 @@ RSET3   set3_s set3   50
 VSET4   set4_s 0      {set4*vdd}
 RSET4   set4_s set4   50
 RDATA   data_s data   50
+RDATAQ  dataq_s data_q 50
+RQPSK   qpsk_s qpsk_en 50
 
 * named apart from the chip node vdd, whose saved vector would shadow it
 .csparam supply    = {vdd}
@@ -41,15 +44,16 @@ RDATA   data_s data   50
 set num_threads=1
 * XSPICE drops trtol to 1 unless told; 7 is the analog default
 set xtrtol=7
-save i(vsup) i(vcoil) v(data) v(drv)
+save i(vsup) i(vcoil) v(data) v(data_q) v(drv)
 tran 0.4n $&t_stop_s 0 $&step_cap_s
 let isup  = -i(vsup)
 let icoil = i(vcoil)
 let data  = v(data)
+let data_q = v(data_q)
 let drv   = v(drv)
 set wr_singlescale
 set wr_vecnames
-wrdata model_run.dat isup icoil data drv
+wrdata model_run.dat isup icoil data data_q drv
 echo "vdd $&supply" > model_run.par
 echo "f_carrier $&f_carrier" >> model_run.par
 .endc

@@ -3,27 +3,21 @@
 * ==========================================================================
 * Included after the models, the cells, clock.spice, the trim logic's pin
 * loads and a stimulus that gives the ZC source (VZCS), t_stop and the step
-* cap. The sampler sits as in coil_driver: PH from phase_select in trim
-* mode, loaded by the pre-driver, the output stage and the FSM's clock pin,
-* and ZC from a copy of the comparator's output buffer.
+* cap. The sampler sits as in coil_driver, with PH the carrier of trim mode
+* from a copy of phase_select's output inverter, loaded by the pre-driver,
+* the output stage and the FSM's clock pin, and ZC from a copy of the
+* comparator's output buffer.
 
 * --------------------------------------------------------------------------
-* Control pins through 50 Ohm
+* PH, the trim carrier, and its load
 * --------------------------------------------------------------------------
-* RST_N rises 5 ns after the fourth CLK40 rising edge.
-VRST    rst_s  0      PWL(0 0  80.85n 0  81.15n {vdd})
-RRST    rst_s  rst_n  50
-VTX     tx_s   0      {vdd}
-RTX     tx_s   tx_en  50
-VTRIM   trim_s 0      {vdd}
-RTRIM   trim_s trim_en 50
-VDATA   data_s 0      0
-RDATA   data_s data   50
-
-* --------------------------------------------------------------------------
-* Drive path, the PH load
-* --------------------------------------------------------------------------
-XSEL    clk40 data tx_en trim_en rst_n ph vsup 0 phase_select
+* PH moves about 0.5 ns after every CLK40 rising edge, as phase_select
+* drives it, and the quadrature flop samples it mid-way between edges, so
+* its exact delay plays no part in the figures.
+VPHS    ph_s   0      PULSE(0 {vdd} 1.25n 0.3n 0.3n 24.7n 50n)
+RPH     ph_s   ph_in  50
+XPON    ph     ph_in  0    0    sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XPOP    ph     ph_in  vsup vsup sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696 as=0.696 pd=5.38  ps=5.38
 XPRE    ph pre vsup 0 predriver
 XOUT    pre drv vsup 0 output_stage
 CPDRV   drv    0      2.3p

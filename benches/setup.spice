@@ -7,7 +7,7 @@
 .include clock.spice
 
 * macro
-XDUT    clk40 data tx_en trim_en rst_n set0 set1 set2 set3 set4
+XDUT    clk40 data data_q qpsk_en tx_en trim_en rst_n set0 set1 set2 set3 set4
 +       code0 code1 code2 code3 code4 done range drv tank vmid vdd vss
 +       coil_driver
 

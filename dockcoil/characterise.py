@@ -110,6 +110,7 @@ INCLUDES = {
     "macro": lambda folder: SPICE / "coil_driver.spice",
     "clock": lambda folder: BENCHES / "clock.spice",
     "setup": lambda folder: BENCHES / "setup.spice",
+    "drive": lambda folder: BENCHES / "drive_path.spice",
     "pads":  lambda folder: _written(folder / "board_parts.spice", pad_library()),
     "fsm":   lambda folder: _written(folder / "trim_fsm.spice", fsm_library()),
 }

@@ -289,24 +289,29 @@ def link_figures(record, params):
 # Driver
 # ==========================================================================
 
-def driver_figures(record, params):
-    level = params["vdd"] / 2
-    start, stop = marker_window(record, "carrier_win", level)
-    times, sense = crossings(record.time, record["drv"], level)
-
-    # Duty from whole periods opened by rising crossings
+def duty_cycle(times, sense, start, stop, skip=0):
+    """High share of DRV over the whole periods in the window, each opened by
+    a rising crossing, after the first skip periods."""
     inside = (times >= start) & (times <= stop)
     window_times, window_sense = times[inside], sense[inside]
-    rising = window_times[window_sense > 0][DUTY_SKIP_PERIODS:]
+    rising = window_times[window_sense > 0][skip:]
     if rising.size < 2:
-        raise InputError("carrier window holds no whole DRV period after the skipped ones")
+        raise InputError("window holds no whole DRV period after the skipped ones")
     high = 0.0
     for opening, closing in zip(rising[:-1], rising[1:]):
         falls = window_times[(window_sense < 0) & (window_times > opening) & (window_times < closing)]
         if falls.size != 1:
             raise InputError(f"DRV period at {opening:.4g} s has {falls.size} falling crossings")
         high += falls[0] - opening
-    duty = high / (rising[-1] - rising[0])
+    return high / (rising[-1] - rising[0])
+
+
+def driver_figures(record, params):
+    level = params["vdd"] / 2
+    start, stop = marker_window(record, "carrier_win", level)
+    times, sense = crossings(record.time, record["drv"], level)
+
+    duty = duty_cycle(times, sense, start, stop, DUTY_SKIP_PERIODS)
 
     # Shortest pulse
     after = times[times >= start]

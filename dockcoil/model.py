@@ -6,6 +6,8 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 from . import process
 from .waveform import InputError
 
@@ -36,9 +38,14 @@ def build(folder, top="model_run", top_file=RUNNER):
 
 
 def plusargs(values):
+    """+name=value for each value; True gives a bare +name and False none."""
     arguments = []
     for name, value in values.items():
-        if isinstance(value, float):
+        if value is True:
+            arguments.append(f"+{name}")
+        elif value is False:
+            continue
+        elif isinstance(value, float):
             arguments.append(f"+{name}={value:.9g}")
         else:
             arguments.append(f"+{name}={value}")
@@ -66,7 +73,10 @@ def parse_figures(text, finished="MODEL DONE"):
 
 
 def run(vvp, folder, params, mode, log_name=None, **values):
-    """Runs one model mode; returns its figures and its printed text."""
+    """Runs one model mode; returns its figures and its printed text.
+
+    A power run takes QPSK symbols with qpsk=True and a data file from
+    write_qpsk."""
     folder = Path(folder)
     arguments = ["vvp", "-n", str(vvp), f"+params={params}", f"+mode={mode}"] + plusargs(values)
     log = folder / (log_name or f"model_{mode}.log")
@@ -74,6 +84,46 @@ def run(vvp, folder, params, mode, log_name=None, **values):
     if "FATAL" in output:
         raise InputError(f"model run {mode} failed, see {log}")
     return parse_figures(output), output
+
+
+# ==========================================================================
+# Symbols and traces
+# ==========================================================================
+
+# quarter periods of lag for each (DATA, DATA_Q)
+QPSK_STEPS = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
+
+
+def write_qpsk(path, pairs):
+    """QPSK symbols as the model reads them, one DATA DATA_Q pair a line."""
+    lines = []
+    for pair in pairs:
+        pair = tuple(int(bit) for bit in pair)
+        if pair not in QPSK_STEPS:
+            raise InputError(f"{pair} is not a QPSK symbol")
+        lines.append(f"{pair[0]}{pair[1]}\n")
+    Path(path).write_text("".join(lines))
+
+
+def read_trace(path):
+    """A trace file's columns by name, as arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise InputError(f"{path} is empty")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise InputError(f"{path}: rows do not match the header {' '.join(names)}")
+    try:
+        values = np.array(rows, dtype=float)
+    except ValueError:
+        raise InputError(f"{path}: a field is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise InputError(f"{path}: a field is not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
 
 
 # ==========================================================================

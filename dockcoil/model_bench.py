@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import characterise, model, transistor_runs
+from . import characterise, model, qpsk, transistor_runs
 from .report import print_figures
 from .waveform import InputError
 
@@ -42,6 +42,15 @@ def model_trim(folder, params, board):
     return vvp, figures
 
 
+def trimmed(folder):
+    """Block values, board and the model's build at this corner, with the
+    code that the FSM chose on the model."""
+    params = model_parameters(folder)
+    board = board_at_corner()
+    vvp, trim = model_trim(folder, params, board)
+    return params, board, vvp, trim
+
+
 def percent_error(value, reference):
     if reference <= 0:
         raise InputError(f"reference power {reference} is not positive")
@@ -53,9 +62,7 @@ def percent_error(value, reference):
 # ==========================================================================
 
 def model_bench(folder):
-    params = model_parameters(folder)
-    board = board_at_corner()
-    vvp, trim = model_trim(folder, params, board)
+    params, board, vvp, trim = trimmed(folder)
     code = int(trim["code"])
 
     transistors = transistor_runs.power_run(folder / "transistors", code)
@@ -98,7 +105,27 @@ def trim_bench(folder):
             "carrier_halves": transistors["carrier_halves"]}
 
 
-BENCHES = {"model": model_bench, "trim": trim_bench}
+# ==========================================================================
+# qpsk: the transistors in QPSK at the model's code, the model beside them
+# ==========================================================================
+
+def qpsk_bench(folder):
+    params, board, vvp, trim = trimmed(folder)
+    code = int(trim["code"])
+
+    transistors = qpsk.qpsk_run(folder / "transistors", code)
+    data = folder / "model" / "qpsk.txt"
+    model.write_qpsk(data, [qpsk.GRAY_PAIRS[index] for index in qpsk.PATTERN])
+    figures, _ = model.run(vvp, folder / "model", params, "power", code=code, data=data.name,
+                           settle=qpsk.CARRIER_EDGES // 2, qpsk=True, log_name="model_qpsk.log",
+                           **board)
+    return transistors | {
+        "model_power_uw": figures["power_uw"],
+        "model_energy_bit_nj": figures["energy_bit_nj"],
+        "model_power_error_pct": percent_error(figures["power_uw"], transistors["power_uw"])}
+
+
+BENCHES = {"model": model_bench, "qpsk": qpsk_bench, "trim": trim_bench}
 
 
 def main(argv=None):

@@ -22,6 +22,11 @@ SUPPLY_STEPS = np.linspace(1.62, 1.98, 7)
 PRBS_SYMBOLS = 1000
 PRBS_SEED = 0b1011010
 SETTLE_PERIODS = 16
+SYMBOL_PERIODS = 8
+
+# QPSK symbols are drawn from numpy's default generator with this seed.
+QPSK_SYMBOLS = 1000
+QPSK_SEED = 6174
 
 
 def write_table(path, rows):
@@ -76,15 +81,76 @@ def code_table(vvp, folder, params, board):
     return rows
 
 
-def long_prbs(vvp, folder, params, board, code):
+def prbs_run(vvp, folder, params, board, code):
     data = folder / "prbs.txt"
     write_data(data, prbs7(PRBS_SEED, PRBS_SYMBOLS))
     figures, _ = model.run(vvp, folder, params, "power", log_name="prbs.log", code=code,
                            data=data.name, settle=SETTLE_PERIODS, trace="prbs_trace.txt",
                            **board)
+    return figures
+
+
+def long_prbs(figures, code):
     return [{"symbols": int(figures["symbols"]), "code": code,
              "power_uw": figures["power_uw"], "energy_nj": figures["energy_nj"],
              "coil_pp_ma": figures["coil_pp_ma"]}]
+
+
+def qpsk_symbols(count, seed=QPSK_SEED):
+    """(DATA, DATA_Q) pairs, one row a symbol."""
+    return np.random.default_rng(seed).integers(0, 2, size=(count, 2))
+
+
+def phase_spread(phases, steps):
+    """Standard deviation, worst and common rotation of the received phase, in deg.
+
+    The ideal point of a symbol lags by 90 deg for each of its quarter
+    period steps. The rotation is the circular mean of the errors."""
+    phases = np.asarray(phases, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if phases.size == 0 or phases.shape != steps.shape:
+        raise InputError(f"{phases.size} phases for {steps.size} symbols")
+    error = phases + 90.0 * steps
+    rotation = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(error))))))
+    residual = (error - rotation + 180.0) % 360.0 - 180.0
+    return float(np.std(residual)), float(np.max(np.abs(residual))), rotation
+
+
+def symbol_ends(trace, pairs):
+    """Trace rows of each symbol's last carrier period, checked against the symbols."""
+    pairs = np.asarray(pairs)
+    rows = len(trace["period"])
+    if rows != len(pairs) * SYMBOL_PERIODS:
+        raise InputError(f"the trace has {rows} periods for {len(pairs)} symbols")
+    ends = np.arange(len(pairs)) * SYMBOL_PERIODS + SYMBOL_PERIODS - 1
+    for column, name in enumerate(("data", "data_q")):
+        if not np.array_equal(trace[name][ends], pairs[:, column]):
+            raise InputError(f"the trace's {name} column does not follow the data file")
+    return ends
+
+
+def long_qpsk(vvp, folder, params, board, code, bpsk):
+    pairs = qpsk_symbols(QPSK_SYMBOLS)
+    data = folder / "qpsk.txt"
+    model.write_qpsk(data, pairs)
+    figures, _ = model.run(vvp, folder, params, "power", log_name="qpsk.log", code=code,
+                           data=data.name, settle=SETTLE_PERIODS, trace="qpsk_trace.txt",
+                           qpsk=True, **board)
+    trace = model.read_trace(folder / "qpsk_trace.txt")
+    ends = symbol_ends(trace, pairs)
+    steps = [model.QPSK_STEPS[(first, second)] for first, second in pairs]
+    sigma, worst, rotation = phase_spread(trace["coil_phase_deg"][ends], steps)
+
+    print(f"qpsk: {len(pairs)} symbols at code {code}, {figures['power_uw']:.1f} uW, "
+          f"{figures['energy_bit_nj']:.4f} nJ a bit (BPSK {bpsk['power_uw']:.1f} uW, "
+          f"{bpsk['energy_bit_nj']:.4f} nJ a bit), received phase sigma {sigma:.2f} deg, "
+          f"worst {worst:.2f} deg")
+    return [{"symbols": int(figures["symbols"]), "code": code,
+             "power_uw": figures["power_uw"], "energy_nj": figures["energy_nj"],
+             "energy_bit_nj": figures["energy_bit_nj"],
+             "phase_sigma_deg": sigma, "phase_worst_deg": worst, "rotation_deg": rotation,
+             "coil_pp_ma": figures["coil_pp_ma"],
+             "bpsk_power_uw": bpsk["power_uw"], "bpsk_energy_bit_nj": bpsk["energy_bit_nj"]}]
 
 
 def supply_sweep(vvp, folder, params, board, code):
@@ -109,7 +175,7 @@ def centre(vvp, folder, params, board):
     return rows
 
 
-RECORDS = ("l1", "codes", "prbs", "supply", "centre")
+RECORDS = ("l1", "codes", "prbs", "supply", "centre", "qpsk")
 
 
 def main(argv=None):
@@ -132,13 +198,18 @@ def main(argv=None):
                             trace="trim_trace.txt", **board)
         code = int(trim["code"])
         chosen = RECORDS if arguments.record == "all" else (arguments.record,)
+        bpsk = None
         for record in chosen:
+            if record in ("prbs", "qpsk") and bpsk is None:
+                bpsk = prbs_run(vvp, out, params, board, code)
             if record == "l1":
                 rows = coil_sweep(vvp, out, params, board)
             elif record == "codes":
                 rows = code_table(vvp, out, params, board)
             elif record == "prbs":
-                rows = long_prbs(vvp, out, params, board, code)
+                rows = long_prbs(bpsk, code)
+            elif record == "qpsk":
+                rows = long_qpsk(vvp, out, params, board, code, bpsk)
             elif record == "centre":
                 rows = centre(vvp, out, params, board)
             else:

@@ -12,7 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .waveform import InputError, read_record
+from .qpsk import PATTERN, QPSK_COLUMNS, common_rotation, ideal_degrees, symbol_window
+from .waveform import InputError, Spectrum, read_record
 
 PERIOD = 50e-9
 SIZE = (6.0, 3.2)
@@ -134,7 +135,42 @@ def coil_plot(runs, out):
     save(figure, out / "plot_coil.png", "tt block values, FSM RTL on the model (make plots)")
 
 
-PLOTS = (envelope_plot, waveform_plot, trim_plot, supply_plot, coil_plot)
+def qpsk_plot(runs, out):
+    folder = runs / "qpsk/spec/qpsk/tt_vdd_1.8/transistors"
+    record = read_record(folder / "model_run.dat", QPSK_COLUMNS)
+    first_change, stop = symbol_window(len(PATTERN))
+    coil = Spectrum(record.time, record["icoil"], 1 / PERIOD)
+    reference = coil.coefficient(1, first_change - 10 * PERIOD, 10)
+
+    # phase over each carrier period, from two symbols before the first
+    starts = np.arange(first_change - 16 * PERIOD, stop - PERIOD, PERIOD)
+    phase = np.degrees(np.angle(coil.coefficient(1, starts, 1) / reference))
+    symbol = 8 * PERIOD
+    ends = first_change + (np.arange(len(PATTERN)) + 1) * symbol
+    last = np.degrees(np.angle(coil.coefficient(1, ends - 4 * PERIOD, 4) / reference))
+    rotation = common_rotation(last, PATTERN)
+    # angles drawn from -135 to 225 deg, so that no sent point sits on the cut
+    def drawn(angle):
+        return (np.asarray(angle) + 135) % 360 - 135
+
+    phase = drawn(phase - rotation)
+    ideal = drawn([ideal_degrees(0)] * 2 + [ideal_degrees(index) for index in PATTERN])
+    ideal_times = first_change + (np.arange(len(ideal)) - 2) * symbol
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.step((ideal_times - first_change) * 1e6, ideal, where="post", color="0.6", lw=0.8,
+              label="sent point")
+    axis.plot((starts + PERIOD / 2 - first_change) * 1e6, phase, ".", ms=3, color="C0",
+              label="coil current, each carrier period")
+    axis.set_yticks([-90, 0, 90, 180])
+    axis.set_xlabel("time from the first symbol (us)")
+    axis.set_ylabel("coil current angle (deg)")
+    axis.legend(loc="lower left", fontsize=7)
+    save(figure, out / "plot_qpsk.png", "tt, 1.8 V, code chosen on the model, 17 QPSK symbols "
+         "(make plots: qpsk bench, extracted core)")
+
+
+PLOTS = (envelope_plot, waveform_plot, trim_plot, supply_plot, coil_plot, qpsk_plot)
 
 
 def main(argv=None):

@@ -69,8 +69,8 @@ def prbs7(seed, count):
     return bits
 
 
-def data_source(bits, first_change, level="{vdd}"):
-    """DATA PWL, low until first_change and then one bit a symbol, with
+def data_source(bits, first_change, level="{vdd}", source="VDATA   data_s"):
+    """Data pin PWL, low until first_change and then one bit a symbol, with
     0.3 ns edges centred on each change."""
     points, previous = ["0 0"], 0
     symbol = SYMBOL_EDGES * CLOCK_PERIOD
@@ -81,14 +81,18 @@ def data_source(bits, first_change, level="{vdd}"):
         points += [f"{middle - EDGE / 2:.6e} {level if previous else 0}",
                    f"{middle + EDGE / 2:.6e} {level if bit else 0}"]
         previous = bit
-    return "VDATA   data_s 0      PWL(" + "  ".join(points) + ")"
+    return f"{source} 0      PWL(" + "  ".join(points) + ")"
 
 
-def stimulus(code, data_line, stop):
+# QPSK pins of a BPSK run
+QPSK_LOW = ("VDATAQ  dataq_s 0      0", "VQPSK   qpsk_s 0      0")
+
+
+def stimulus(code, sources, stop):
     if not 0 <= code < 1 << CODE_BITS:
         raise ValueError(f"code {code} is outside 0 to {(1 << CODE_BITS) - 1}")
     lines = [f".param set{bit} = {(code >> bit) & 1}" for bit in range(CODE_BITS)]
-    lines += [f".param t_stop = {stop:.6e}", data_line]
+    lines += [f".param t_stop = {stop:.6e}", *sources]
     return "\n".join(lines) + "\n"
 
 
@@ -134,7 +138,7 @@ def check_data(record, bits, first_change, vdd):
 INCLUDES = ("board", "macro", "fsm", "setup")
 
 
-def _run(folder, name, text):
+def run_body(folder, name, text):
     folder = Path(folder)
     deck = write_deck(folder, name, f"{name}.spice", INCLUDES, text)
     run_deck(deck)
@@ -167,7 +171,8 @@ def power_run(folder, code, symbols=PATTERN_SYMBOLS, seed=PATTERN_SEED):
     bpsk_start = clock_edge(RESET_EDGES - 1 + SETTLE_EDGES) + DATA_DELAY
     bpsk_stop = bpsk_start + symbols * symbol
     stop = bpsk_stop + 1e-9
-    folder = _run(folder, "model_run", stimulus(code, data_source(bits, bpsk_start), stop))
+    sources = (data_source(bits, bpsk_start), *QPSK_LOW)
+    folder = run_body(folder, "model_run", stimulus(code, sources, stop))
     return power_figures(folder, bits, bpsk_start, stop) | {
         "code": code, "seed": seed, "symbols": symbols, "bits": bits,
         "settle_periods": SETTLE_EDGES // 2,
@@ -198,5 +203,5 @@ def apply_figures(folder, stop):
 
 
 def apply_run(folder, code, stop=APPLY_STOP):
-    folder = _run(folder, "apply_run", stimulus(code, "VDATA   data_s 0      0", stop))
+    folder = run_body(folder, "apply_run", stimulus(code, ["VDATA   data_s 0      0"], stop))
     return apply_figures(folder, stop) | {"code": code}

@@ -10,6 +10,9 @@ module coil_model
     input  logic       ph,
     input  logic       tx_en,
     input  logic       data,
+    // QPSK pins default low, so a bench that leaves them out runs BPSK
+    input  logic       data_q  = 1'b0,
+    input  logic       qpsk_en = 1'b0,
     input  logic [4:0] bank,
     input  logic       half,
     input  logic       bias_en,
@@ -357,6 +360,28 @@ module coil_model
     endfunction
 
     // ----------------------------------------------------------------------
+    // Carrier phase of a symbol
+    // ----------------------------------------------------------------------
+
+    // Quarter periods of lag, Gray coded from (DATA, DATA_Q) in QPSK
+    function automatic logic [1:0] phase_step(input logic bit_i, input logic bit_q,
+                                              input logic qpsk);
+        return qpsk ? {bit_i, bit_i ^ bit_q} : {bit_i, 1'b0};
+    endfunction
+
+    // A delay of k quarter periods multiplies the phasor by exp(-j 90k deg).
+    // The parts are swapped rather than multiplied by a sine and cosine of
+    // PI, so the BPSK drive stays an exact negation.
+    function automatic complex_t lag_quarters(input complex_t z, input logic [1:0] k);
+        case (k)
+            2'd0:    return z;
+            2'd1:    return cx(im(z), -re(z));
+            2'd2:    return cx(-re(z), -im(z));
+            default: return cx(-im(z), re(z));
+        endcase
+    endfunction
+
+    // ----------------------------------------------------------------------
     // Network at the carrier, once for each bank setting
     // ----------------------------------------------------------------------
 
@@ -503,6 +528,7 @@ module coil_model
     complex_t envelope = 128'b0;
 
     real    coil_pp_ma;
+    real    coil_phase_deg;
     real    tank_amplitude;
     real    power_w;
     real    energy_j;
@@ -523,7 +549,8 @@ module coil_model
             prepare(bank, half);
 
         period = 1.0 / f_carrier;
-        drive = tx_en ? cscale(square_wave(1), data ? -1.0 : 1.0) : cx(0.0, 0.0);
+        drive = tx_en ? lag_quarters(square_wave(1), phase_step(data, data_q, qpsk_en))
+                      : cx(0.0, 0.0);
         target = cmul(steady_gain, drive);
         rate = csub(pole, cx(0.0, omega));
         decay = cexp(cscale(rate, period));
@@ -547,6 +574,7 @@ module coil_model
             power_w = power_w + harmonic_power + (e_front + e_stage) * f_carrier;
 
         coil_pp_ma = 2.0e3 * cabs(cmul(mean, coil_admittance));
+        coil_phase_deg = carg(cmul(mean, coil_admittance)) * 180.0 / PI;
         tank_amplitude = cabs(cmul(mean, tank_ratio));
         energy_j = energy_j + power_w * period;
         periods = periods + 1;

@@ -17,6 +17,8 @@ module model_run;
     logic       tx_en   = 1'b0;
     logic       trim_en = 1'b0;
     logic       data    = 1'b0;
+    logic       data_q  = 1'b0;
+    logic       qpsk_en = 1'b0;
     logic [4:0] trim_set = 5'd0;
 
     logic [4:0] code, bank;
@@ -47,6 +49,8 @@ module model_run;
         .ph      (ph),
         .tx_en   (tx_en),
         .data    (data),
+        .data_q  (data_q),
+        .qpsk_en (qpsk_en),
         .bank    (bank),
         .half    (half),
         .bias_en (bias_en),
@@ -83,12 +87,39 @@ module model_run;
     // Power with a data pattern
     // ----------------------------------------------------------------------
 
-    // +data names a file of symbols, one 0 or 1 a line, each 8 carrier
-    // periods; +settle is the carrier-only time before the first symbol.
+    // One symbol from the +data file into DATA, or DATA and DATA_Q in QPSK.
+    // A QPSK line is read whole, because %d would take 012 or 2 as a number.
+    task automatic read_symbol(input integer fd, input string path, input integer index,
+                               output logic found);
+        integer bit_value;
+        string  line, word, rest;
+        found = 1'b0;
+        if (!qpsk_en) begin
+            if ($fscanf(fd, "%d\n", bit_value) != 1)
+                return;
+            if (bit_value != 0 && bit_value != 1)
+                $fatal(1, "model_run: symbol %0d of %0s is not 0 or 1", index, path);
+            data = bit_value[0];
+        end else begin
+            if ($fgets(line, fd) == 0)
+                return;
+            if ($sscanf(line, "%s%s", word, rest) != 1 || word.len() != 2
+                || (word[0] != "0" && word[0] != "1") || (word[1] != "0" && word[1] != "1"))
+                $fatal(1, "model_run: symbol %0d of %0s is not 00, 01, 11 or 10", index, path);
+            data = word[0] == "1";
+            data_q = word[1] == "1";
+        end
+        found = 1'b1;
+    endtask
+
+    // +data names a file of symbols, each 8 carrier periods: one 0 or 1 a
+    // line, or with +qpsk two digits a line, DATA first. +settle is the
+    // carrier-only time before the first symbol.
     task automatic power_run();
-        integer settle, symbol_periods, fd, bit_value, symbols, count, trace;
+        integer settle, symbol_periods, fd, symbols, count, trace, bits;
         real    start_energy, start_periods, carrier_pp, carrier_tank;
         string  path, trace_path;
+        logic   found;
 
         if (!$value$plusargs("settle=%d", settle))
             settle = 16;
@@ -103,7 +134,10 @@ module model_run;
             trace = $fopen(trace_path, "w");
             if (trace == 0)
                 $fatal(1, "model_run: cannot write %0s", trace_path);
-            $fdisplay(trace, "period data coil_pp_ma tank_v power_uw");
+            if (qpsk_en)
+                $fdisplay(trace, "period data data_q coil_pp_ma tank_v power_uw coil_phase_deg");
+            else
+                $fdisplay(trace, "period data coil_pp_ma tank_v power_uw coil_phase_deg");
         end
 
         carrier_periods(4);
@@ -119,17 +153,21 @@ module model_run;
         start_energy = tank.energy_j;
         start_periods = tank.periods;
         symbols = 0;
-        while ($fscanf(fd, "%d\n", bit_value) == 1) begin
-            if (bit_value != 0 && bit_value != 1)
-                $fatal(1, "model_run: symbol %0d of %0s is not 0 or 1", symbols, path);
-            data = bit_value[0];
+        read_symbol(fd, path, symbols, found);
+        while (found) begin
             repeat (symbol_periods) begin
                 carrier_periods(1);
-                if (trace != 0)
-                    $fdisplay(trace, "%0d %0d %.5f %.5f %.3f", tank.periods, data,
-                              tank.coil_pp_ma, tank.tank_amplitude, 1.0e6 * tank.power_w);
+                if (trace != 0 && qpsk_en)
+                    $fdisplay(trace, "%0d %0d %0d %.5f %.5f %.3f %.4f", tank.periods, data,
+                              data_q, tank.coil_pp_ma, tank.tank_amplitude,
+                              1.0e6 * tank.power_w, tank.coil_phase_deg);
+                else if (trace != 0)
+                    $fdisplay(trace, "%0d %0d %.5f %.5f %.3f %.4f", tank.periods, data,
+                              tank.coil_pp_ma, tank.tank_amplitude, 1.0e6 * tank.power_w,
+                              tank.coil_phase_deg);
             end
             symbols = symbols + 1;
+            read_symbol(fd, path, symbols, found);
         end
         if (!$feof(fd))
             $fatal(1, "model_run: %0s has a line that is not a symbol", path);
@@ -142,7 +180,9 @@ module model_run;
         figure("symbols", symbols);
         figure("power_uw", 1.0e6 * (tank.energy_j - start_energy)
                            / ((tank.periods - start_periods) / tank.f_carrier));
+        bits = qpsk_en ? 2 : 1;
         figure("energy_nj", 1.0e9 * (tank.energy_j - start_energy) / symbols);
+        figure("energy_bit_nj", 1.0e9 * (tank.energy_j - start_energy) / (symbols * bits));
         figure("harmonics_uw", 1.0e6 * tank.harmonic_power);
         figure("logic_uw", 1.0e6 * (tank.e_front + tank.e_stage) * tank.f_carrier);
         figure("static_uw", 1.0e6 * tank.p_static);
@@ -236,9 +276,16 @@ module model_run;
     // ----------------------------------------------------------------------
 
     initial begin
-        string mode;
+        string mode, given;
         if (!$value$plusargs("mode=%s", mode))
             $fatal(1, "model_run: no +mode=power|codes|trim");
+
+        // +qpsk is a bare flag, only for power runs
+        if ($value$plusargs("qpsk=%s", given))
+            $fatal(1, "model_run: +qpsk takes no value");
+        qpsk_en = $test$plusargs("qpsk");
+        if (qpsk_en && mode != "power")
+            $fatal(1, "model_run: +qpsk applies to power runs only");
 
         // RST_N falls once the carrier runs, so every flop sees its reset
         #1 rst_n = 1'b0;

@@ -2,12 +2,12 @@
 * coil_driver.spice    dock-coil analog top with trim logic
 * ==========================================================================
 * Leaves only, plus the estimated wire loads of the routing between them.
-.subckt coil_driver CLK40 DATA TX_EN TRIM_EN RST_N
+.subckt coil_driver CLK40 DATA DATA_Q QPSK_EN TX_EN TRIM_EN RST_N
 + SET0 SET1 SET2 SET3 SET4 CODE0 CODE1 CODE2 CODE3 CODE4 DONE RANGE
 + DRV TANK VMID VDD VSS
 
 * drive path
-XSEL  CLK40 DATA TX_EN TRIM_EN RST_N PH VDD VSS phase_select
+XSEL  CLK40 DATA DATA_Q QPSK_EN TX_EN TRIM_EN RST_N PH VDD VSS phase_select
 XPRE  PH PRE VDD VSS predriver
 XOUT  PRE DRV VDD VSS output_stage
 XDEC  VDD VSS decap

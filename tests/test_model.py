@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dockcoil import model
+from dockcoil import model, process
 from dockcoil.model_bench import board_at_corner, percent_error
-from dockcoil.model_records import board_with
+from dockcoil.model_records import board_with, phase_spread, qpsk_symbols, symbol_ends
 from dockcoil.transistor_runs import prbs7
 from dockcoil.waveform import InputError
 
@@ -352,3 +352,175 @@ def test_garbled_board_fails(runner, change):
     board = dict(model.board_values(), **change)
     with pytest.raises(InputError):
         model.run(vvp, folder, ROUND, "trim", **board)
+
+
+# ==========================================================================
+# QPSK
+# ==========================================================================
+
+QPSK_ORDER = ((0, 0), (0, 1), (1, 1), (1, 0))
+
+
+def wrapped(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def test_qpsk_plusargs():
+    assert model.plusargs({"qpsk": True, "trace": False, "code": 3}) == ["+qpsk", "+code=3"]
+
+
+def test_qpsk_data_file(tmp_path):
+    data = tmp_path / "pairs.txt"
+    model.write_qpsk(data, QPSK_ORDER)
+    assert data.read_text() == "00\n01\n11\n10\n"
+    for pair in [(1, 2), (0,), (0, 1, 1)]:
+        with pytest.raises(InputError):
+            model.write_qpsk(data, [pair])
+
+
+def test_qpsk_symbols_are_seeded():
+    symbols = qpsk_symbols(1000)
+    assert symbols.shape == (1000, 2)
+    assert np.array_equal(symbols, qpsk_symbols(1000))
+    for pair in QPSK_ORDER:
+        assert 200 < np.sum(np.all(symbols == pair, axis=1)) < 300
+
+
+def test_qpsk_points_lag_by_quarter_periods(runner):
+    """Each point held for 48 periods, long enough to settle to the phasor sum."""
+    folder, vvp = runner
+    data = folder / "points.txt"
+    model.write_qpsk(data, [pair for pair in QPSK_ORDER for _ in range(6)])
+    board = model.board_values()
+    model.run(vvp, folder, ROUND, "power", code=16, data=data.name, trace="points_trace.txt",
+              qpsk=True, **board)
+    trace = model.read_trace(folder / "points_trace.txt")
+
+    values = read_par(ROUND)
+    current = square_wave(values, 1) * network(values, board, 16, 1, board["f_carrier"])["i_coil"]
+    ends = [48 * (index + 1) - 1 for index in range(4)]
+    phases = trace["coil_phase_deg"][ends]
+    for index, (pair, phase) in enumerate(zip(QPSK_ORDER, phases)):
+        assert model.QPSK_STEPS[pair] == index
+        assert trace["data"][ends[index]] == pair[0] and trace["data_q"][ends[index]] == pair[1]
+        expected = math.degrees(np.angle(current)) - 90.0 * index
+        assert wrapped(phase - expected) == pytest.approx(0.0, abs=0.01)
+    for before, after in zip(phases, phases[1:]):
+        assert wrapped(after - before) == pytest.approx(-90.0, abs=0.01)
+    assert trace["coil_pp_ma"][ends] == pytest.approx([2e3 * abs(current)] * 4, rel=0.001)
+
+
+OFF_BENCH = """
+`timescale 1ns / 1ps
+module qpsk_off_tb;
+    logic ph = 1'b0, data = 1'b0;
+    logic pd_low, pd_high, pd_open, pd_on;
+    coil_model low  (.ph(ph), .tx_en(1'b1), .data(data), .data_q(1'b0), .qpsk_en(1'b0),
+                     .bank(5'd16), .half(1'b1), .bias_en(1'b0), .pd(pd_low));
+    coil_model high (.ph(ph), .tx_en(1'b1), .data(data), .data_q(1'b1), .qpsk_en(1'b0),
+                     .bank(5'd16), .half(1'b1), .bias_en(1'b0), .pd(pd_high));
+    coil_model open (.ph(ph), .tx_en(1'b1), .data(data),
+                     .bank(5'd16), .half(1'b1), .bias_en(1'b0), .pd(pd_open));
+    coil_model on   (.ph(ph), .tx_en(1'b1), .data(data), .data_q(1'b1), .qpsk_en(1'b1),
+                     .bank(5'd16), .half(1'b1), .bias_en(1'b0), .pd(pd_on));
+    always #25 ph = ~ph;
+    initial begin
+        repeat (40) begin
+            repeat (4) @(posedge ph);
+            #1;
+            $display("row %.6f %.6f %.6f %.6f %.6f %.6f %.6f", low.coil_phase_deg,
+                     high.coil_phase_deg, open.coil_phase_deg, on.coil_phase_deg,
+                     low.power_w, high.power_w, open.power_w);
+            data = $random;
+        end
+        $display("MODEL DONE");
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_qpsk_off_ignores_data_q(tmp_path):
+    bench = tmp_path / "qpsk_off_tb.sv"
+    bench.write_text(OFF_BENCH)
+    image = model.build(tmp_path, "qpsk_off_tb", bench)
+    output = process.run(["vvp", "-n", str(image), f"+params={ROUND}"], tmp_path, 60)
+    assert "MODEL DONE" in output and "FATAL" not in output
+    rows = [line.split()[1:] for line in output.splitlines() if line.startswith("row ")]
+    assert len(rows) == 40
+    for row in rows:
+        low, high, unconnected, enabled = row[:4]
+        assert high == low and unconnected == low
+        assert row[5] == row[4] and row[6] == row[4]
+    assert max(abs(wrapped(float(row[3]) - float(row[0]))) for row in rows) > 45
+
+
+def test_qpsk_power_reads_pairs(runner):
+    """00 and 11 are BPSK's 0 and 1, so both runs draw the same energy."""
+    folder, vvp = runner
+    pattern = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1]
+    bpsk_data = folder / "bpsk_pattern.txt"
+    bpsk_data.write_text("".join(f"{bit}\n" for bit in pattern))
+    qpsk_data = folder / "qpsk_pattern.txt"
+    model.write_qpsk(qpsk_data, [(bit, bit) for bit in pattern])
+    bpsk, _ = model.run(vvp, folder, ROUND, "power", code=12, data=bpsk_data.name)
+    qpsk, _ = model.run(vvp, folder, ROUND, "power", code=12, data=qpsk_data.name, qpsk=True)
+    assert qpsk["symbols"] == bpsk["symbols"] == len(pattern)
+    assert qpsk["energy_nj"] == bpsk["energy_nj"]
+    assert qpsk["energy_bit_nj"] == pytest.approx(qpsk["energy_nj"] / 2, rel=1e-5)
+    assert bpsk["energy_bit_nj"] == bpsk["energy_nj"]
+
+    model.write_qpsk(qpsk_data, QPSK_ORDER * 3)
+    mixed, _ = model.run(vvp, folder, ROUND, "power", code=12, data=qpsk_data.name, qpsk=True)
+    assert mixed["symbols"] == 12
+    assert mixed["energy_bit_nj"] == pytest.approx(mixed["energy_nj"] / 2, rel=1e-5)
+
+
+@pytest.mark.parametrize("line", ["2", "012", "ab", "0 1", "1", "", "0x"])
+def test_qpsk_garbled_symbol_fails(runner, line):
+    folder, vvp = runner
+    data = folder / "bad_pairs.txt"
+    data.write_text(f"00\n{line}\n01\n")
+    with pytest.raises(InputError):
+        model.run(vvp, folder, ROUND, "power", code=0, data=data.name, qpsk=True)
+
+
+@pytest.mark.parametrize("mode, values", [("power", {"qpsk": "1"}), ("trim", {"qpsk": True})])
+def test_qpsk_flag_misused_fails(runner, mode, values):
+    folder, vvp = runner
+    data = folder / "pairs.txt"
+    model.write_qpsk(data, QPSK_ORDER)
+    with pytest.raises(InputError):
+        model.run(vvp, folder, ROUND, mode, code=0, data=data.name, **values)
+
+
+@pytest.mark.parametrize("errors", [[4.0, -1.0, -1.0, -1.0, -1.0],
+                                    [-1.0, -1.0, -1.0, -1.0, 4.0],
+                                    [-4.0, 1.0, 1.0, 1.0, 1.0],
+                                    [1.0, 1.0, 1.0, 1.0, -4.0]])
+def test_phase_spread_worst_both_orders(errors):
+    """A common rotation of 170 deg puts the points across the +-180 deg seam."""
+    steps = np.array([0, 1, 2, 3, 2])
+    phases = wrapped(170.0 - 90.0 * steps + np.array(errors))
+    sigma, worst, rotation = phase_spread(phases, steps)
+    assert worst == pytest.approx(4.0, abs=0.01)
+    assert sigma == pytest.approx(2.0, abs=0.01)
+    assert rotation == pytest.approx(170.0, abs=0.01)
+
+
+def test_phase_spread_needs_phases():
+    with pytest.raises(InputError):
+        phase_spread([], [])
+    with pytest.raises(InputError):
+        phase_spread([1.0, 2.0], [0])
+
+
+def test_trace_must_follow_symbols():
+    pairs = np.array(QPSK_ORDER)
+    trace = {"period": np.arange(32.0), "data": np.repeat(pairs[:, 0], 8),
+             "data_q": np.repeat(pairs[:, 1], 8)}
+    assert list(symbol_ends(trace, pairs)) == [7, 15, 23, 31]
+    with pytest.raises(InputError):
+        symbol_ends(trace, pairs[::-1])
+    with pytest.raises(InputError):
+        symbol_ends(trace, pairs[:3])

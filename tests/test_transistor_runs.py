@@ -106,7 +106,7 @@ def test_data_source_edges():
 
 
 def test_stimulus_code_pins():
-    text = runs.stimulus(11, "VDATA data_s 0 0", 1.5e-6)
+    text = runs.stimulus(11, ["VDATA data_s 0 0"], 1.5e-6)
     levels = [int(value) for value in re.findall(r"\.param set\d = (\d)", text)]
     assert levels == [1, 1, 0, 1, 0]
     assert ".param t_stop = 1.500000e-06" in text
@@ -115,7 +115,7 @@ def test_stimulus_code_pins():
 @pytest.mark.parametrize("code", [-1, 32])
 def test_stimulus_code_range(code):
     with pytest.raises(ValueError):
-        runs.stimulus(code, "VDATA data_s 0 0", 1e-6)
+        runs.stimulus(code, ["VDATA data_s 0 0"], 1e-6)
 
 
 # ==========================================================================
