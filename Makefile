@@ -6,7 +6,7 @@ CONFIG  := signoff/dock_coil.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test link driver bias trim model signoff clean
+.PHONY: all test link driver bias trim model qpsk driver_qpsk driver_modes signoff clean
 
 all: rtl extract
 
@@ -16,7 +16,7 @@ include mk/layout.mk
 test:
 	$(PYTHON) -m pytest -q tests
 
-link driver bias trim model: rtl extract
+link driver bias trim model qpsk driver_qpsk driver_modes: rtl extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: rtl extract

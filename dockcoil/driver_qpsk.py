@@ -43,11 +43,18 @@ MODE_PINS     = ("qpsk_en", "trim_en", "tx_en")
 JUDGED_AFTER = 50e-9
 
 
-def schedule():
+PARTS = ("steps", "modes")
+
+
+def schedule(part):
     """Pin changes as (time, pin, level), the steps as (time, from, to) in
-    phase indices, the mode changes as (time, pin, phase index), and the
-    window of the held 90 deg carrier for the duty cycle."""
-    changes, steps, modes = [], [], []
+    phase indices, the mode changes as (time, pin, phase index), the window
+    of the held 90 deg carrier for the duty cycle, and the end. The steps
+    part holds every step and the held carrier, the modes part the mode
+    pins."""
+    if part not in PARTS:
+        raise InputError(f"no schedule part {part!r}")
+    changes, steps, modes, duty = [], [], [], None
 
     def at(edge, offset, pin, level):
         changes.append((clock_edge(edge) + offset, pin, level))
@@ -64,16 +71,16 @@ def schedule():
         steps.append((clock_edge(edge) + offset, phase, index))
         phase = index
 
-    # every step from every phase
-    for offset in OFFSETS:
-        for index in PATTERN:
-            send(offset, index)
-            edge += HOLD_EDGES
-
-    # a held 90 deg carrier
-    send(OFFSETS[0], 1)
-    duty = (clock_edge(edge + HOLD_EDGES), clock_edge(edge + HOLD_EDGES + DUTY_EDGES))
-    edge += 2 * HOLD_EDGES + DUTY_EDGES
+    # every step from every phase, then a held 90 deg carrier
+    if part == "steps":
+        for offset in OFFSETS:
+            for index in PATTERN:
+                send(offset, index)
+                edge += HOLD_EDGES
+        send(OFFSETS[0], 1)
+        duty = (clock_edge(edge + HOLD_EDGES), clock_edge(edge + HOLD_EDGES + DUTY_EDGES))
+        edge += 2 * HOLD_EDGES + DUTY_EDGES
+        return changes, steps, modes, duty, clock_edge(edge)
 
     # each mode pin at 90 and 270 deg, and back
     for index in MODE_PHASES:
@@ -126,7 +133,7 @@ def pulses_after(times, change, stop):
     return ends - starts
 
 
-def driver_qpsk_figures(record, params, steps, modes, duty):
+def driver_qpsk_figures(record, params, part, steps, modes, duty):
     level = params["vdd"] / 2
     times, sense = crossings(record.time, record["drv"], level)
     figures = {}
@@ -138,6 +145,9 @@ def driver_qpsk_figures(record, params, steps, modes, duty):
         raise InputError("DRV does not toggle after the carrier starts")
     figures["min_pulse_ns"] = float(np.min(np.diff(judged))) * 1e9
 
+    if part == "modes":
+        return figures | mode_figures(times, record.stop, modes)
+
     # Steps, by their size, the stretched half period and the shortest pulse
     for size in (0, 1, 2, 3):
         chosen = [time for time, old, new in steps if (new - old) % len(GRAY_PAIRS) == size]
@@ -148,16 +158,20 @@ def driver_qpsk_figures(record, params, steps, modes, duty):
         figures[f"{name}_longest_ns"] = float(np.max(widths)) * 1e9
         figures[f"{name}_shortest_ns"] = float(np.min(widths)) * 1e9
 
-    # Mode pins at 90 and 270 deg
+    figures["duty_90_pct"] = duty_cycle(times, sense, *duty) * 100
+    return figures
+
+
+def mode_figures(times, stop, modes):
+    """Shortest pulse after each mode pin's change at 90 and 270 deg."""
+    figures = {}
     for pin in MODE_PINS:
         for index in MODE_PHASES:
             chosen = [time for time, name, phase in modes if name == pin and phase == index]
             if not chosen:
                 raise InputError(f"no change of {pin} at phase {index} in the schedule")
-            widths = np.concatenate([pulses_after(times, time, record.stop) for time in chosen])
+            widths = np.concatenate([pulses_after(times, time, stop) for time in chosen])
             figures[f"{pin}_{index * QUARTER_DEG:.0f}_shortest_ns"] = float(np.min(widths)) * 1e9
-
-    figures["duty_90_pct"] = duty_cycle(times, sense, *duty) * 100
     return figures
 
 
@@ -165,8 +179,8 @@ def driver_qpsk_figures(record, params, steps, modes, duty):
 # Bench
 # ==========================================================================
 
-def driver_qpsk_bench(folder):
-    changes, steps, modes, duty, end = schedule()
+def driver_qpsk_bench(folder, part):
+    changes, steps, modes, duty, end = schedule(part)
     stop = end + HOLD_EDGES * CLOCK_PERIOD
     stimulus = "\n".join([f".param t_stop = {stop:.6e}", *pin_sources(changes)]) + "\n"
     deck = write_deck(folder, "driver_qpsk", "driver_qpsk.spice", INCLUDES, stimulus)
@@ -176,7 +190,7 @@ def driver_qpsk_bench(folder):
     if record.stop < stop * (1 - 1e-6):
         raise InputError(f"driver_qpsk record stops at {record.stop:.4g} s of {stop:.4g} s")
     check_pins(record, params["vdd"], changes)
-    return driver_qpsk_figures(record, params, steps, modes, duty) | {
+    return driver_qpsk_figures(record, params, part, steps, modes, duty) | {
         "step_cap_ns": params["step_cap"] * 1e9}
 
 
@@ -188,11 +202,14 @@ def check_pins(record, vdd, changes):
 
 
 def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
     folder = os.environ.get("SIGNOFF_DIR")
     try:
+        if len(arguments) != 1 or arguments[0] not in PARTS:
+            raise InputError(f"give one part of {', '.join(PARTS)}")
         if not folder:
             raise SimulationError("SIGNOFF_DIR is not set")
-        results = driver_qpsk_bench(Path(folder))
+        results = driver_qpsk_bench(Path(folder), arguments[0])
     except (SimulationError, InputError, OSError) as error:
         print(f"dockcoil.driver_qpsk: {error}", file=sys.stderr)
         return 1

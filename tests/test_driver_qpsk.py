@@ -61,29 +61,30 @@ def pins(time, changes):
     return columns
 
 
-def record(delays=(), extra=(), duty_share=0.5):
-    changes, steps, modes, duty, end = bench.schedule()
+def record(part="steps", delays=(), extra=(), duty_share=0.5):
+    changes, steps, modes, duty, end = bench.schedule(part)
     stop = end + 100e-9
     time = np.arange(0.0, stop, STEP)
     start = steps[0][0] - 200e-9
-    edges = drv_edges(start, stop - 5e-9, delays, extra, (duty[0] - 10e-9, duty[1] + 10e-9, duty_share))
+    window = None if duty is None else (duty[0] - 10e-9, duty[1] + 10e-9, duty_share)
+    edges = drv_edges(start, stop - 5e-9, delays, extra, window)
     columns = pins(time, changes)
     columns["drv"] = square(time, edges)
     return Record(time, columns), steps, modes, duty
 
 
-def figures(**kwargs):
-    data, steps, modes, duty = record(**kwargs)
-    return bench.driver_qpsk_figures(data, PARAMS, steps, modes, duty)
+def figures(part="steps", **kwargs):
+    data, steps, modes, duty = record(part, **kwargs)
+    return bench.driver_qpsk_figures(data, PARAMS, part, steps, modes, duty)
 
 
 def first_step(size):
-    _, steps, _, _, _ = bench.schedule()
+    _, steps, _, _, _ = bench.schedule("steps")
     return next(time for time, old, new in steps if (new - old) % 4 == size)
 
 
 def first_mode(pin, phase):
-    _, _, modes, _, _ = bench.schedule()
+    _, _, modes, _, _ = bench.schedule("modes")
     return next(time for time, name, index in modes if name == pin and index == phase)
 
 
@@ -92,24 +93,33 @@ def first_mode(pin, phase):
 # ==========================================================================
 
 def test_schedule_holds_every_step_and_mode_case():
-    changes, steps, modes, duty, end = bench.schedule()
-    sizes = [(new - old) % 4 for _, old, new in steps]
-    for size in range(4):
-        assert sizes.count(size) >= 8
-    pairs = {(old, new) for _, old, new in steps}
-    assert len(pairs) == 16
+    _, _, modes, duty, _ = bench.schedule("modes")
+    assert duty is None
     assert len(modes) == 12
     for pin in bench.MODE_PINS:
         for phase in bench.MODE_PHASES:
             offsets = sorted(round((time - 1.15e-9) % 25e-9 * 1e10) for time, name, index in modes
                              if name == pin and index == phase)
             assert offsets == [50, 175]
+
+    _, steps, modes, duty, end = bench.schedule("steps")
+    sizes = [(new - old) % 4 for _, old, new in steps]
+    for size in range(4):
+        assert sizes.count(size) >= 8
+    pairs = {(old, new) for _, old, new in steps}
+    assert len(pairs) == 16
+    assert not modes
     assert duty[1] - duty[0] == pytest.approx(400e-9)
     assert end > duty[1]
 
 
+def test_unknown_schedule_part():
+    with pytest.raises(InputError):
+        bench.schedule("nokit")
+
+
 def test_pin_sources_follow_the_schedule():
-    changes, _, _, _, _ = bench.schedule()
+    changes, _, _, _, _ = bench.schedule("steps")
     lines = bench.pin_sources(changes)
     assert len(lines) == len(bench.PINS)
     data_q = next(line for line in lines if line.startswith("VDATAQ"))
@@ -151,7 +161,7 @@ def test_stretch_of_a_step(size, delay):
 
 def test_runt_at_a_mode_change():
     when = first_mode("qpsk_en", 1) + 20e-9
-    result = figures(extra=[(when, 10e-9)])
+    result = figures("modes", extra=[(when, 10e-9)])
     assert result["qpsk_en_90_shortest_ns"] == pytest.approx(10.0, abs=0.1)
     assert result["min_pulse_ns"] == pytest.approx(10.0, abs=0.1)
     assert result["qpsk_en_270_shortest_ns"] > 24
@@ -161,7 +171,7 @@ def test_runt_at_a_mode_change():
 def test_worst_runt_in_either_order(first, second):
     one = first_mode("trim_en", 1) + 20e-9
     two = first_mode("tx_en", 3) + 20e-9
-    result = figures(extra=[(one, first), (two, second)])
+    result = figures("modes", extra=[(one, first), (two, second)])
     assert result["min_pulse_ns"] == pytest.approx(10.0, abs=0.1)
     assert result["trim_en_90_shortest_ns"] == pytest.approx(first * 1e9, abs=0.1)
     assert result["tx_en_270_shortest_ns"] == pytest.approx(second * 1e9, abs=0.1)
@@ -177,16 +187,17 @@ def test_duty_of_the_held_carrier(share):
 # Bad input
 # ==========================================================================
 
-def test_drv_that_never_toggles():
-    data, steps, modes, duty = record()
+@pytest.mark.parametrize("part", bench.PARTS)
+def test_drv_that_never_toggles(part):
+    data, steps, modes, duty = record(part)
     flat = Record(data.time, dict(data.columns, drv=np.zeros_like(data.time)))
     with pytest.raises(InputError):
-        bench.driver_qpsk_figures(flat, PARAMS, steps, modes, duty)
+        bench.driver_qpsk_figures(flat, PARAMS, part, steps, modes, duty)
 
 
 def test_pins_off_the_schedule():
     data, _, _, _ = record()
-    changes, _, _, _, _ = bench.schedule()
+    changes, _, _, _, _ = bench.schedule("steps")
     stuck = Record(data.time, dict(data.columns, data_q=np.zeros_like(data.time)))
     bench.check_pins(data, VDD, changes)
     with pytest.raises(InputError):
