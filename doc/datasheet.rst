@@ -6,14 +6,15 @@ dock-coil uplink coil driver datasheet
 ==============
 
 dock-coil is a hard macro on SKY130 that drives the uplink coil of a 20 MHz
-inductive link with BPSK at 2.5 Msymbol/s, from one 1.62 to 1.98 V supply
-across -20 to 85 C. CLK40 is divided by 2 for the carrier and DATA selects
-its phase. A tapered pre-driver and a CMOS inverter output stage put a
-square wave on DRV. On the board, four parallel LC traps tuned to 60, 100,
-140 and 180 MHz sit in series between DRV and a small drive capacitor C_D,
-so only the fundamental draws current (class-F style) and the drive acts as
-a current source into the coil tank. The tank is AC-coupled
-and swings about VMID, a mid-supply reference with an off-chip bypass.
+inductive link with BPSK or QPSK at 2.5 Msymbol/s, from one 1.62 to 1.98 V
+supply across -20 to 85 C. CLK40 is divided by 2 for the carrier, and DATA
+selects its phase, or DATA and DATA_Q together in QPSK (section 9). A
+tapered pre-driver and a CMOS inverter output stage put a square wave on
+DRV. On the board, four parallel LC traps tuned to 60, 100, 140 and 180 MHz
+sit in series between DRV and a small drive capacitor C_D, so only the
+fundamental draws current (class-F style) and the drive acts as a current
+source into the coil tank. The tank is AC-coupled and swings about VMID, a
+mid-supply reference with an off-chip bypass.
 
 A 5-bit MIM bank on TANK tunes the tank to resonance, and the macro trims
 itself in production. A zero-crossing comparator and a quadrature sampler
@@ -23,8 +24,9 @@ The block diagram shows the signal path and the board parts.
 
 ::
 
- CLK40 ──┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ─> L5||C5 ─> L7||C7 ─> L9||C9 ─> C_D ──TANK──┬── L1 + r_s ── VMID
- DATA ───┘                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.7 pF      ├── 39 pF
+ CLK40 ──────┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ─> L5||C5 ─> L7||C7 ─> L9||C9 ─> C_D ──TANK──┬── L1 + r_s ── VMID
+ DATA, DATA_Q┤                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.7 pF      ├── 39 pF
+ QPSK_EN ────┘                                                                                                                 │
  CLK40, PH ─> quad_sampler <── zc_comparator <── TANK, VMID                                                               ├── cap_bank <── trim_fsm
               │ PD               ^ IBIAS                                                                                   └── pad, ESD
               v                  │
@@ -33,10 +35,12 @@ The block diagram shows the signal path and the board parts.
               v TRIM_CODE[4:0], TRIM_DONE, TRIM_RANGE
 
 At the typical corner the coil carries 14.90 mA pp at the fundamental for
-644.2 uW of average power with random BPSK, about 23 uA pp per uW, and
-0.258 nJ a bit (link bench at tt and 1.8 V, extracted core, `.ci/run`). The
-steady carrier alone draws 791.4 uW, and the model's record of 1000 PRBS
-symbols gives 661.6 uW and 0.265 nJ a bit (section 7).
+650.5 uW of average power with random BPSK, about 23 uA pp per uW, and
+0.260 nJ a bit (link bench at tt and 1.8 V, extracted core, `.ci/run`). The
+steady carrier alone draws 797.2 uW, and the model's record of 1000 PRBS
+symbols gives 667.5 uW and 0.267 nJ a bit (section 7). QPSK carries two
+bits a symbol for about the same power, 649.8 uW and 0.130 nJ a bit on the
+qpsk bench at tt and 1.8 V (section 9).
 
 The output core (output_stage, zc_comparator and cap_bank) is drawn in
 Magic and simulated from its extracted layout, capacitance only. The other
@@ -57,7 +61,9 @@ Pin             Port            Direction  Function
 VDD             VDD             supply     1.62 to 1.98 V, on two pads
 VSS             VSS             supply     ground, on two pads
 CLK40           CLK40           input      40 MHz clock, divided by 2 for the 20 MHz carrier
-DATA            DATA            input      BPSK data, selects the carrier phase in transmit mode
+DATA            DATA            input      BPSK data, or the first bit of a QPSK symbol, in transmit mode
+DATA_Q          DATA_Q          input      second bit of a QPSK symbol, ignored while QPSK_EN is low
+QPSK_EN         QPSK_EN         input      QPSK transmit mode, ignored in trim mode
 TX_EN           TX_EN           input      carrier enable, high in transmit and trim modes
 TRIM_EN         TRIM_EN         input      trim mode, starts a search as section 3 describes
 RST_N           RST_N           input      reset of the phase selector and the FSM, active low
@@ -73,15 +79,37 @@ VMID            VMID            analog     mid-supply reference and coil return,
 3. Operating modes and tester procedure
 =======================================
 
-TX_EN and TRIM_EN set the mode as the table shows.
+TX_EN, TRIM_EN and QPSK_EN set the mode as the table shows.
 
-========  =====  =======  ==========================  ========================  ==================  ==========
-Mode      TX_EN  TRIM_EN  Drive                       Bank                      Comparator, bias    FSM clock
-========  =====  =======  ==========================  ========================  ==================  ==========
-Off       0      0        stopped, DRV low            TRIM_SET, HALF on         off                 stopped
-Transmit  1      0        carrier, phase from DATA    TRIM_SET, HALF on         off                 gated off
-Trim      1      1        carrier only, DATA ignored  search, then its result   on while searching  running
-========  =====  =======  ==========================  ========================  ==================  ==========
+=============  =====  =======  =======  ==================================  ========================  ==================  ==========
+Mode           TX_EN  TRIM_EN  QPSK_EN  Drive                               Bank                      Comparator, bias    FSM clock
+=============  =====  =======  =======  ==================================  ========================  ==================  ==========
+Off            0      0        any      stopped, DRV low                    TRIM_SET, HALF on         off                 stopped
+Transmit BPSK  1      0        0        carrier, phase from DATA            TRIM_SET, HALF on         off                 gated off
+Transmit QPSK  1      0        1        carrier, phase from DATA, DATA_Q    TRIM_SET, HALF on         off                 gated off
+Trim           1      1        any      carrier only, data pins ignored     search, then its result   on while searching  running
+=============  =====  =======  =======  ==================================  ========================  ==================  ==========
+
+The carrier phase is a delay of the DRV square wave. The table gives the
+phase that the data pins select.
+
+=======  ==========  ==========================  ==========================
+Mode     DATA        DATA_Q                      Carrier phase
+=======  ==========  ==========================  ==========================
+BPSK     0, 1        ignored                     0, 180 deg
+QPSK     0           0                           0 deg
+QPSK     0           1                           90 deg
+QPSK     1           1                           180 deg
+QPSK     1           0                           270 deg
+=======  ==========  ==========================  ==========================
+
+Every change of phase delays the next DRV edge and never advances it: a
+step of 90, 180 or 270 deg stretches one half period to 37.5, 50 or 62.5 ns.
+The phase selector works on both CLK40 edges, so a pin may change at any
+time and its change takes effect on the next CLK40 edge. QPSK_EN, TRIM_EN
+and TX_EN act through the same delay-only steps, so each of them may change
+in any mode. TX_EN falling first brings the carrier to 0 deg and then holds
+DRV low.
 
 With TX_EN low the phase selector holds PH high, so DRV stays low and PH,
 which also clocks the FSM, stops. The mid_ref divider draws about 4.5 uA in
@@ -104,7 +132,8 @@ steps 2 to 8 on transistors, from an operating point with VMID settled.
 6. Read TRIM_CODE and TRIM_RANGE. A high TRIM_RANGE fails the part.
 7. Write the code to TRIM_SET, then lower TRIM_EN. The bank keeps the
    setting that ended the search, now taken from TRIM_SET with HALF on.
-8. Store the code, or transmit with DATA.
+8. Store the code, or transmit with DATA, and with DATA_Q and QPSK_EN
+   high for QPSK.
 
 In use, the stored code is applied after reset on TRIM_SET. With TRIM_EN
 low the bank follows TRIM_SET whatever the FSM holds, RST_N clears
@@ -138,7 +167,7 @@ Condition    Value
 Supply       1.62 to 1.98 V, 1.8 V typical
 Temperature  -20 to 85 C
 CLK40        40 MHz, duty 50 +/- 1 %, 0.3 ns edges from a 50 Ohm source
-DATA         one symbol per 16 CLK40 periods, changing 5 ns after a CLK40 rising edge
+DATA, DATA_Q one symbol per 16 CLK40 periods, changing 5 ns after a CLK40 rising edge
 ===========  =========================================================================
 
 The benches run at the four corners below. Rows of section 5 that name both
@@ -212,45 +241,52 @@ rows. Figures come from the recorded whole `.ci/run` on a clean clone, with
 the bench in parentheses, and the coil is 1.0 uH unless a row says
 otherwise.
 
-=============================  =======================  ===============  =============  =============================  =============  ================  =========================
-Parameter                      Row                      Limit            Worst          Where                          Margin         Source            Run
-=============================  =======================  ===============  =============  =============================  =============  ================  =========================
-Coil current, fundamental      coil_current             >= 13 mA pp      13.12 mA pp    ss_hot, 1.62 V                 0.12 mA        extracted core    `.ci/run` (link)
-Tank beyond either rail        tank_overswing           <= 0.2 V         0.061 V        ff_cold, 1.98 V                0.139 V        extracted core    `.ci/run` (link)
-Third harmonic                 third_harmonic           <= -30 dBc       -57.1 dBc      tt, 1.62 V                     27.1 dB        extracted core    `.ci/run` (link)
-Envelope back to 80 %          envelope_recovery        <= 350 ns        306 ns         ss_hot, 1.98 V                 44 ns          extracted core    `.ci/run` (link)
-Symbol errors, typical         function_typical         0                0 of 12        tt, 1.8 V                      met            extracted core    `.ci/run` (link)
-Symbol errors, corners         function_corners         0                0 of 12        every corner, 1.62 and 1.98 V  met            extracted core    `.ci/run` (link)
-Average power, random BPSK     average_power            <= 1600 uW       644.2 uW       tt, 1.8 V                      955.8 uW       extracted core    `.ci/run` (link)
-Energy per bit (stretch)       energy_per_bit           <= 0.36 nJ       0.258 nJ       tt, 1.8 V                      0.102 nJ       extracted core    `.ci/run` (link)
-DRV duty cycle, untrimmed      duty_cycle               50 +/- 1.5 %     50.49 %        ss_cold                        1.01 points    extracted core    `.ci/run` (driver)
-DRV duty over mismatch         duty_cycle_mismatch      50 +/- 1.5 %     50.24 %        tt, 10 samples                 1.26 points    extracted core    `.ci/run` (driver)
-Bias start-up to 5 %           bias_startup             <= 1000 ns       342 ns         ss_cold                        658 ns         extracted core    `.ci/run` (bias)
-Residual tank phase            residual_phase           <= 12 deg        5.31 deg       ss_hot, 1.1 uH                 6.69 deg       model, extracted  `.ci/run` (trim)
-Model against transistors      model_power              <= 10 %          5.32 %         ff_cold                        4.68 points    model, extracted  `.ci/run` (model)
-FSM bench failures             fsm_bench                0                0 of 59        tt block values                met            RTL on the model  `.ci/run` (fsm)
-Unknown outputs after reset    fsm_reset                0                0 in 54        RTL in Icarus                  met            RTL               `.ci/run` (fsm_reset)
-Route and DRC violations       fsm_route                0                0              routed FSM                     met            routed layout     `.ci/run` (fsm_flow)
-Setup slack                    fsm_setup                >= 0 ns          3.244 ns       slow, 5 % derate               3.244 ns       routed layout     `.ci/run` (fsm_flow)
-Hold slack                     fsm_hold                 >= 0 ns          0.156 ns       fast, 5 % derate               0.156 ns       routed layout     `.ci/run` (fsm_flow)
-Shortest DRV pulse             min_pulse                >= 24 ns         24.71 ns       ss_cold                        0.71 ns        extracted core    `.ci/run` (driver)
-Tank clamp conduction          tank_clamps_off          <= 1 uA          0.9 nA         ff_cold, 1.62 V                0.999 uA       extracted core    `.ci/run` (link)
-In-circuit residual phase      trim_in_circuit          <= 12 deg        9.07 deg       ss_hot, 1.62 V                 2.93 deg       extracted core    `.ci/run` (link)
-Tank settled where it is read  trim_in_circuit_settled  <= 1 %           0.034 %        ss_hot, 1.98 V                 0.97 points    extracted core    `.ci/run` (link)
-Search votes misread           pd_votes_read            0                0 of 60 to 81  every corner, both supplies    met            extracted core    `.ci/run` (link)
-Odd DRV half periods, search   search_half_periods      0                0              every corner, both supplies    met            extracted core    `.ci/run` (link)
-Odd DRV half periods, trim     trim_half_periods        0                0              every corner, three coils      met            extracted core    `.ci/run` (trim)
-Odd DRV half periods, model    model_half_periods       0                0              every corner                   met            extracted core    `.ci/run` (model)
-Odd DRV half periods, driver   driver_half_periods      0                0              every corner                   met            extracted core    `.ci/run` (driver)
-PD decision window             sampler_window           <= 0.1 ns        none           every corner, 0.02 ns steps    0.1 ns         schematic         `.ci/run` (quad_sampler)
-CLK40 fall to PD decision, tt  sampler_delay_tt         3.79 +/- 0.3 ns  3.788 ns       tt                             0.30 ns        schematic         `.ci/run` (quad_sampler)
-The same, ss_hot               sampler_delay_ss_hot     5.25 +/- 0.3 ns  5.245 ns       ss_hot                         0.30 ns        schematic         `.ci/run` (quad_sampler)
-The same, ss_cold              sampler_delay_ss_cold    3.94 +/- 0.3 ns  3.944 ns       ss_cold                        0.30 ns        schematic         `.ci/run` (quad_sampler)
-The same, ff_cold              sampler_delay_ff_cold    2.79 +/- 0.3 ns  2.788 ns       ff_cold                        0.30 ns        schematic         `.ci/run` (quad_sampler)
-Output stage on-resistance     output_ron               <= 50 Ohm        44.9 Ohm       ss_cold                        5.1 Ohm        extracted block   `.ci/run` (output_stage)
-Comparator offset              comparator_offset        <= 10 mV         4.65 mV        tt, 10 samples                 5.35 mV        extracted block   `.ci/run` (zc_comparator)
-Smallest bank step             bank_step                >= 0.4 pF        0.639 pF       tt, 10 samples                 0.239 pF       extracted block   `.ci/run` (cap_bank)
-=============================  =======================  ===============  =============  =============================  =============  ================  =========================
+=============================  =======================  ===============  =============  =============================  ==============  ================  =========================
+Parameter                      Row                      Limit            Worst          Where                          Margin          Source            Run
+=============================  =======================  ===============  =============  =============================  ==============  ================  =========================
+Coil current, fundamental      coil_current             >= 13 mA pp      13.12 mA pp    ss_hot, 1.62 V                 0.12 mA         extracted core    `.ci/run` (link)
+Tank beyond either rail        tank_overswing           <= 0.2 V         0.060 V        ff_cold, 1.98 V                0.140 V         extracted core    `.ci/run` (link)
+Third harmonic                 third_harmonic           <= -30 dBc       -57.1 dBc      tt, 1.62 V                     27.1 dB         extracted core    `.ci/run` (link)
+Envelope back to 80 %          envelope_recovery        <= 350 ns        306 ns         ss_hot, 1.98 V                 44 ns           extracted core    `.ci/run` (link)
+Symbol errors, typical         function_typical         0                0 of 12        tt, 1.8 V                      met             extracted core    `.ci/run` (link)
+Symbol errors, corners         function_corners         0                0 of 12        every corner, 1.62 and 1.98 V  met             extracted core    `.ci/run` (link)
+Average power, random BPSK     average_power            <= 1600 uW       650.5 uW       tt, 1.8 V                      949.5 uW        extracted core    `.ci/run` (link)
+Energy per bit (stretch)       energy_per_bit           <= 0.36 nJ       0.260 nJ       tt, 1.8 V                      0.100 nJ        extracted core    `.ci/run` (link)
+DRV duty cycle, untrimmed      duty_cycle               50 +/- 1.5 %     50.37 %        ss_cold                        1.13 points     extracted core    `.ci/run` (driver)
+DRV duty over mismatch         duty_cycle_mismatch      50 +/- 1.5 %     50.23 %        tt, 10 samples                 1.27 points     extracted core    `.ci/run` (driver)
+Bias start-up to 5 %           bias_startup             <= 1000 ns       342 ns         ss_cold                        658 ns          extracted core    `.ci/run` (bias)
+Residual tank phase            residual_phase           <= 12 deg        6.89 deg       ss_cold, 1.0 uH                5.11 deg        model, extracted  `.ci/run` (trim)
+Model against transistors      model_power              <= 10 %          5.13 %         ff_cold                        4.87 points     model, extracted  `.ci/run` (model)
+FSM bench failures             fsm_bench                0                0 of 59        tt block values                met             RTL on the model  `.ci/run` (fsm)
+Unknown outputs after reset    fsm_reset                0                0 in 54        RTL in Icarus                  met             RTL               `.ci/run` (fsm_reset)
+Route and DRC violations       fsm_route                0                0              routed FSM                     met             routed layout     `.ci/run` (fsm_flow)
+Setup slack                    fsm_setup                >= 0 ns          3.244 ns       slow, 5 % derate               3.244 ns        routed layout     `.ci/run` (fsm_flow)
+Hold slack                     fsm_hold                 >= 0 ns          0.156 ns       fast, 5 % derate               0.156 ns        routed layout     `.ci/run` (fsm_flow)
+Shortest DRV pulse             min_pulse                >= 24 ns         24.75 ns       ss_cold                        0.75 ns         extracted core    `.ci/run` (driver)
+Tank clamp conduction          tank_clamps_off          <= 1 uA          0.6 nA         tt, 1.62 V                     0.999 uA        extracted core    `.ci/run` (link)
+In-circuit residual phase      trim_in_circuit          <= 12 deg        9.07 deg       ss_hot, 1.62 V                 2.93 deg        extracted core    `.ci/run` (link)
+Tank settled where it is read  trim_in_circuit_settled  <= 1 %           0.035 %        ss_hot, 1.98 V                 0.96 points     extracted core    `.ci/run` (link)
+Search votes misread           pd_votes_read            0                0 of 60 to 81  every corner, both supplies    met             extracted core    `.ci/run` (link)
+Odd DRV half periods, search   search_half_periods      0                0              every corner, both supplies    met             extracted core    `.ci/run` (link)
+Odd DRV half periods, trim     trim_half_periods        0                0              every corner, three coils      met             extracted core    `.ci/run` (trim)
+Odd DRV half periods, model    model_half_periods       0                0              every corner                   met             extracted core    `.ci/run` (model)
+Odd DRV half periods, driver   driver_half_periods      0                0              every corner                   met             extracted core    `.ci/run` (driver)
+QPSK symbol errors             qpsk_symbol_errors       0                0 of 17        every corner, both supplies    met             extracted core    `.ci/run` (qpsk)
+QPSK phase error               qpsk_phase_error         <= 10 deg        3.51 deg       ff_cold, 1.98 V                6.49 deg        extracted core    `.ci/run` (qpsk)
+QPSK envelope back to 80 %     qpsk_envelope_recovery   <= 350 ns        305 ns         ss_hot, 1.98 V                 45 ns           extracted core    `.ci/run` (qpsk)
+QPSK energy per bit            qpsk_energy_per_bit      <= 0.36 nJ       0.130 nJ       tt, 1.8 V                      0.230 nJ        extracted core    `.ci/run` (qpsk)
+Shortest pulse, QPSK steps     qpsk_min_pulse           >= 24 ns         24.62 ns       ss_cold                        0.62 ns         extracted core    `.ci/run` (driver_qpsk)
+Shortest pulse, mode pins      qpsk_mode_pulse          >= 24 ns         24.62 ns       ss_cold                        0.62 ns         extracted core    `.ci/run` (driver_modes)
+DRV duty at 90 deg             qpsk_duty_cycle          50 +/- 1.5 %     50.55 %        ss_cold                        0.95 points     extracted core    `.ci/run` (driver_qpsk)
+PD decision window             sampler_window           <= 0.1 ns        none           every corner, 0.02 ns steps    0.1 ns          schematic         `.ci/run` (quad_sampler)
+CLK40 fall to PD decision, tt  sampler_delay_tt         3.79 +/- 0.3 ns  3.788 ns       tt                             0.30 ns         schematic         `.ci/run` (quad_sampler)
+The same, ss_hot               sampler_delay_ss_hot     5.25 +/- 0.3 ns  5.246 ns       ss_hot                         0.30 ns         schematic         `.ci/run` (quad_sampler)
+The same, ss_cold              sampler_delay_ss_cold    3.94 +/- 0.3 ns  3.945 ns       ss_cold                        0.29 ns         schematic         `.ci/run` (quad_sampler)
+The same, ff_cold              sampler_delay_ff_cold    2.79 +/- 0.3 ns  2.787 ns       ff_cold                        0.30 ns         schematic         `.ci/run` (quad_sampler)
+Output stage on-resistance     output_ron               <= 50 Ohm        44.9 Ohm       ss_cold                        5.1 Ohm         extracted block   `.ci/run` (output_stage)
+Comparator offset              comparator_offset        <= 10 mV         4.65 mV        tt, 10 samples                 5.35 mV         extracted block   `.ci/run` (zc_comparator)
+Smallest bank step             bank_step                >= 0.4 pF        0.639 pF       tt, 10 samples                 0.239 pF        extracted block   `.ci/run` (cap_bank)
+=============================  =======================  ===============  =============  =============================  ==============  ================  =========================
 
 Average power and energy per bit are taken on 12 PRBS7 symbols that
 reverse at 6 of their 12 starts, as random data does. The last three rows
@@ -263,7 +299,9 @@ last two fives of periods. A search vote counts as misread when PD, half a
 period after SCLK, differs from ZC at SCLK while ZC's edge lies more than
 0.3 ns before or 0.15 ns after SCLK, and a DRV half period counts as odd
 when it is more than 2.5 ns from 25 ns where no reversal is sent. The
-sampler rows come from its own bench at a 20 ps step cap (section 8). The specification asks for the
+sampler rows come from its own bench at a 20 ps step cap (section 8). The
+QPSK rows come from the qpsk, driver_qpsk and driver_modes benches of
+section 9. The specification asks for the
 third harmonic and the envelope on the schematic, but they come from the
 same link runs as the other rows, and no schematic run of them is recorded.
 The average power leaves out the FSM's logic, which runs as RTL. OpenSTA
@@ -272,6 +310,12 @@ section 8.5), an estimate and not a simulated figure.
 
 6. Corner crossings and the coil range
 ======================================
+
+These runs were made on the BPSK phase selector that preceded the QPSK
+mode and were not re-run on today's. Today's selector brings PH to DRV
+within 0.02 ns of that one at tt, ss_hot and ff_cold, so the trim's
+decision and the tank figures should move little, and it draws about
+7 uW more at tt (design notes, section 12).
 
 `make link-l1-sweep` runs the link bench across the coil range at every
 corner and both supply ends with the output core extracted, beside the
@@ -310,7 +354,7 @@ crossings, with the board's passives against the transistors and with CLK40
 at its duty ends, and the link bench where the board's parts set its
 amplitude. The output core is extracted, and the trim bench's FSM chooses
 its code on the model. Every case met its limit in the target's recorded
-run on the design of this datasheet, given below with the signed residual
+run on the BPSK phase selector, given below with the signed residual
 phase and the code.
 
 ==============================================  ========  ==============  ========  ================================
@@ -354,15 +398,15 @@ compares their average power. The table gives the result at the four corners.
 =======  ===========  ================  ======  =======  =================
 Corner   Model power  Transistor power  Error   Limit    Run
 =======  ===========  ================  ======  =======  =================
-tt       660.8 uW     644.6 uW          2.51 %  <= 10 %  `.ci/run` (model)
-ss_hot   531.4 uW     520.8 uW          2.03 %  <= 10 %  `.ci/run` (model)
-ss_cold  534.6 uW     525.2 uW          1.79 %  <= 10 %  `.ci/run` (model)
-ff_cold  824.3 uW     782.7 uW          5.32 %  <= 10 %  `.ci/run` (model)
+tt       666.7 uW     650.8 uW          2.43 %  <= 10 %  `.ci/run` (model)
+ss_hot   536.1 uW     526.1 uW          1.91 %  <= 10 %  `.ci/run` (model)
+ss_cold  543.5 uW     535.3 uW          1.54 %  <= 10 %  `.ci/run` (model)
+ff_cold  830.9 uW     790.4 uW          5.13 %  <= 10 %  `.ci/run` (model)
 =======  ===========  ================  ======  =======  =================
 
-The codes were 15, 14, 17 and 17. The coil current agreed within 1.7 %
-(14.83 against 14.62 mA pp at tt). The model reads high on power at every
-corner, by 9 to 42 uW, and the difference was not traced further. The FSM's
+The codes were 15, 14, 16 and 17. The coil current agreed within 1.6 %
+(14.83 against 14.65 mA pp at tt). The model reads high on power at every
+corner, by 8 to 41 uW, and the difference was not traced further. The FSM's
 search on the model lands within a code of the in-circuit search (15 at tt
 and 1.0 uH on both; at ss_hot and 1.62 V 14 on the model and 15 in
 circuit). The model takes none to four
@@ -377,15 +421,20 @@ Record                                           Figures                        
 ===============================================  ==============================================  ==============  ==========================================
 L1 from 0.9 to 1.1 uH in 11 steps, trimmed       code, residual phase, coil current, tank swing  model-records   codes 24 to 8, phase -2.6 to +2.9 deg, 14.73 to 14.89 mA pp, no TRIM_RANGE
 All 32 codes, HALF off and on                    phase, coil current, tank swing, power          model-records   57 deg at code 0 to -58 deg at code 31 (HALF on), 1.7 to 5.9 deg a code
-1000 PRBS symbols at the trimmed code (15)       average power, energy per bit, coil current     model-records   662 uW, 0.265 nJ a bit, 14.83 mA pp
-Supply from 1.62 to 1.98 V, 100 PRBS symbols     average power, coil current, tank swing         model-records   549 to 779 uW, 13.34 to 16.31 mA pp
-L1 from 0.9 to 1.1 uH in 41 steps, trimmed       residual phase, its mean                        model-records   mean +0.39 deg, -3.23 to +3.38 deg
+1000 PRBS symbols at the trimmed code (15)       average power, energy per bit, coil current     model-records   668 uW, 0.267 nJ a bit, 14.83 mA pp
+1000 random QPSK symbols at the same code        average power, energy per bit, received phase   model-records   673 uW, 0.135 nJ a bit, sigma 1.86 deg, worst 2.67 deg
+Supply from 1.62 to 1.98 V, 100 PRBS symbols     average power, coil current, tank swing         model-records   554 to 785 uW, 13.34 to 16.31 mA pp
+L1 from 0.9 to 1.1 uH in 41 steps, trimmed       residual phase, its mean                        model-records   mean -0.03 deg, -3.56 to +3.38 deg
 ===============================================  ==============================================  ==============  ==========================================
 
 No record shows a miss. They were run by `make plots` on the four-trap
 board, with the block values of tt from its own model bench run, with the
-output core extracted. That model bench run gave 660.8 uW on the model
-against 644.6 uW on the transistors (2.51 %).
+output core extracted. That model bench run gave 666.7 uW on the model
+against 650.8 uW on the transistors (2.43 %). The QPSK record costs what
+the PRBS record costs a symbol within 1 %, for twice the bits, as random
+QPSK steps by 0, 90, 180 and 270 deg equally often. Its received phase is
+read at each symbol's last carrier period after the common rotation is
+removed.
 The model's tank swing does not include the DRV edge step or the rail
 bounce, so its overswing (at most 0.127 V at 1.1 uH and 1.8 V) is below the
 transistors' and is not used for the tank_overswing row. The supply sweep
@@ -419,7 +468,8 @@ Residual phase after trim against L1, FSM RTL on the model at the tt block value
 
 The quadrature sampler decides each vote of the search with one flop
 clocked by SCLK, once a carrier period, and the PD decision instant is what
-the trim centres. Its own bench places it as in the macro and sweeps the
+the trim centres. Its own bench loads it as in the macro, with PH from a
+copy of the phase selector's output inverter, and sweeps the
 comparator's falling edge from 5 ns before to 5 ns after SCLK, in 0.02 ns
 steps near the decision, at a 20 ps step cap. The table gives the figures
 of the recorded CI run (schematic, `.ci/run`, quad_sampler).
@@ -427,10 +477,10 @@ of the recorded CI run (schematic, `.ci/run`, quad_sampler).
 =======  ======================  =============================  ================================  ==========
 Corner   Decision, from SCLK     Offsets read both ways         CLK40 falling edge to decision    SCLK to PD
 =======  ======================  =============================  ================================  ==========
-tt       -0.012 ns               none                           3.788 ns                          0.34 ns
-ss_hot   -0.016 ns               none                           5.245 ns                          0.57 ns
-ss_cold  -0.159 ns               none                           3.944 ns                          0.52 ns
-ff_cold  +0.000 ns               none                           2.788 ns                          0.26 ns
+tt       -0.011 ns               none                           3.788 ns                          0.34 ns
+ss_hot   -0.016 ns               none                           5.246 ns                          0.57 ns
+ss_cold  -0.158 ns               none                           3.945 ns                          0.52 ns
+ff_cold  +0.001 ns               none                           2.787 ns                          0.28 ns
 =======  ======================  =============================  ================================  ==========
 
 The decision instant follows the replica of the drive path from corner to
@@ -439,12 +489,88 @@ centred value. Run at the macro benches' own settings (reltol 1e-3, trtol
 7) instead, the same sweep at a 0.4 ns cap read ZC edges up to 3.1 ns after
 SCLK as low at tt, and moved SCLK by up to 0.39 ns from one period to the
 next. At 0.2 ns no offset was read both ways but SCLK still moved by 0.09
-to 0.21 ns (`make sampler-steps`, design notes, section 11.2). The link
+to 0.21 ns (`make sampler-steps`, design notes, section 11.2, run while
+the bench took PH from phase_select). The link
 bench therefore steps at 0.1 ns and counts every misread vote of its
 search.
 
-9. Layout
-=========
+9. QPSK mode
+============
+
+With QPSK_EN high in transmit mode the pair (DATA, DATA_Q) selects one of
+four carrier phases (section 3), so each symbol carries two bits at the
+same 2.5 Msymbol/s. The phase selector holds the phase twice, once for each
+CLK40 edge, and steps it one quarter period at a time toward the wanted
+phase, so every step and every change of QPSK_EN, TRIM_EN or TX_EN only
+delays the next DRV edge. Trim mode forces the carrier to 0 deg, because a
+carrier on CLK40's falling edge would meet the quadrature sampler's flop on
+its own edge. Random QPSK steps by 0, 90, 180 and 270 deg equally often and
+so costs what random BPSK costs a symbol, for twice the bits.
+
+The qpsk bench runs the whole macro from its operating point with the code
+of the model's trim on TRIM_SET and QPSK_EN high: 1.5 us of carrier, whose
+last 10 periods are the envelope reference, then 17 symbols that hold every
+pair of consecutive symbols once. A point is the coil current's phase over
+its symbol's last 4 carrier periods, and the phase error is read over the
+last period alone, both after the constellation's common rotation is
+removed. The table gives its figures at every
+corner and both supply ends (extracted core, `.ci/run`, qpsk).
+
+===============  =============  ===========  ========  ============  ========  ============  ====  ===========  ========
+Corner, supply   Symbol errors  Phase error  Envelope  Coil current  Power     Energy a bit  Code  Model power  Rotation
+===============  =============  ===========  ========  ============  ========  ============  ====  ===========  ========
+tt, 1.80 V       0 of 17        3.48 deg     302 ns    14.92 mA      649.8 uW  0.130 nJ      15    4.3 %        -1.5 deg
+tt, 1.62 V       0 of 17        3.40 deg     301 ns    13.38 mA      526.8 uW  0.105 nJ      15    3.2 %        -1.5 deg
+tt, 1.98 V       0 of 17        3.47 deg     302 ns    16.44 mA      790.3 uW  0.158 nJ      15    5.5 %        -1.4 deg
+ss_hot, 1.62 V   0 of 17        3.14 deg     304 ns    13.27 mA      526.8 uW  0.105 nJ      14    3.4 %        -0.2 deg
+ss_hot, 1.98 V   0 of 17        3.19 deg     305 ns    16.33 mA      790.8 uW  0.158 nJ      14    5.7 %        -0.2 deg
+ss_cold, 1.62 V  0 of 17        3.40 deg     286 ns    13.30 mA      533.1 uW  0.107 nJ      16    3.2 %        -2.6 deg
+ss_cold, 1.98 V  0 of 17        3.41 deg     303 ns    16.45 mA      783.9 uW  0.157 nJ      17    3.8 %        -1.5 deg
+ff_cold, 1.62 V  0 of 17        3.46 deg     286 ns    13.39 mA      525.3 uW  0.105 nJ      16    3.7 %        -2.8 deg
+ff_cold, 1.98 V  0 of 17        3.51 deg     303 ns    16.54 mA      788.9 uW  0.158 nJ      17    6.9 %        -1.6 deg
+===============  =============  ===========  ========  ============  ========  ============  ====  ===========  ========
+
+Every run gave 0 symbol errors. The worst phase error, 3.51 deg at ff_cold
+and 1.98 V, falls on the same symbol at every corner, the 15th, a 90 deg
+step that follows two symbols at 180 deg, where the tank still carries the
+previous point. Angles are taken against the carrier before the first
+symbol, which already holds the trim's residual phase, so the common
+rotation left is small (0.2 to 2.8 deg). The model's power on the same
+pattern reads 3.2 to 6.9 % above the transistors (design notes, section
+12.5), and the model's record of 1000 random QPSK symbols is in section 7. A
+qpsk run took 422 to 570 s in the recorded CI run on 8 busy cores, 4292 s
+for its nine runs.
+
+The driver_qpsk bench runs the drive path with the board load through every
+step from every phase, each with its change 5 ns after a CLK40 rising edge
+and again 5 ns after a falling edge, then holds the carrier at 90 deg for
+its duty cycle. The driver_modes bench changes each of QPSK_EN (falling),
+TRIM_EN (rising) and TX_EN (falling) with the carrier at 90 and at 270 deg,
+in both halves of CLK40, and back. The table gives their figures
+(extracted core, `.ci/run`, driver_qpsk and driver_modes). A stretch is the
+longest half period after a step of that size, and TX_EN's figure is the
+half period that ends as DRV is held low.
+
+=======  ===============  ===========================  ==============  ===============  ================  ====================
+Corner   Shortest, steps  Stretch at 90, 180, 270 deg  Duty at 90 deg  Shortest, modes  QPSK_EN, TRIM_EN  TX_EN at 90, 270 deg
+=======  ===============  ===========================  ==============  ===============  ================  ====================
+tt       24.81 ns         37.63, 50.14, 62.60 ns       50.26 %         24.84 ns         24.89 ns          62.55, 37.60 ns
+ss_hot   24.77 ns         37.65, 50.23, 62.58 ns       50.34 %         24.78 ns         24.86 ns          62.49, 37.62 ns
+ss_cold  24.62 ns         37.86, 50.33, 62.72 ns       50.55 %         24.62 ns         24.74 ns          62.59, 37.72 ns
+ff_cold  24.86 ns         37.60, 50.10, 62.60 ns       50.23 %         24.85 ns         24.94 ns          62.58, 37.55 ns
+=======  ===============  ===========================  ==============  ===============  ================  ====================
+
+The plot shows the coil current's phase over each carrier period through
+the qpsk bench's pattern at tt and 1.8 V, with the sent points, after the
+common rotation is removed. Its angle falls by 90 deg for each quarter
+period of delay.
+
+.. image:: plot_qpsk.png
+
+Coil current angle through 17 QPSK symbols at tt, qpsk bench, transistors (extracted core).
+
+10. Layout
+==========
 
 The output core is drawn in Magic from the kit's device generators. Each
 block has its own sign-off configuration with DRC, LVS, extraction and one
@@ -470,7 +596,7 @@ pictures show output_stage, zc_comparator and cap_bank in that order.
 .. image:: layout_zc_comparator.png
 .. image:: layout_cap_bank.png
 
-10. Known limits
+11. Known limits
 ================
 
 The points below are unmet, estimated or not simulated.
@@ -492,6 +618,13 @@ The points below are unmet, estimated or not simulated.
   0.12 mA over its limit. At 1.05 uH, ss_cold and 1.98 V the link ended at
   13 (+1.2 deg), where the model chose 12 (+6.3 deg) (design notes,
   section 11.6).
+* QPSK is run at 1.0 uH only, at every corner and both supply ends, and
+  not across the coil range or at the process crossings. The coil range
+  sweep, the C_D ends and the crossings of section 6 were run on the BPSK
+  phase selector and not re-run on today's.
+* The model reads 3 to 7 % high on QPSK power against the transistors, more
+  than on BPSK, because it leaves out the stretched half period of each
+  step (design notes, section 12.5).
 * ngspice has no periodic noise analysis and its devices are silent in
   transient. No figure here is a noise figure, and no noise estimate has
   been made.

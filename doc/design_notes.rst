@@ -1140,3 +1140,133 @@ the other board parts at the crossings' ends, gave the table below.
 
 Every link row was met in these runs, with no misread vote and no odd
 half period.
+
+12. QPSK phase selector
+=======================
+
+QPSK steps the carrier by a quarter period, half a CLK40 period, so the
+phase selector now works on both CLK40 edges. Its phase state is held
+twice, in latches open while CLK40 is low and in latches open while it is
+high, and each copy steps from the other by one quarter period while the
+state differs from the wanted phase. Two output latches take the carrier at
+the state's phase on each edge and a multiplexer on CLK40 shows the closed
+one. A step therefore holds PH for one extra quarter period each, and the
+next DRV edge is only ever delayed. The notes below record what failed on
+the way.
+
+12.1 A short pulse when TX_EN fell after a step to 0 deg
+---------------------------------------------------------
+
+The selector's logic was first run as a tick-level model in Python (a
+scratch script, not kept in the project), 300 random sequences of 4000 quarter periods with DATA, DATA_Q, TX_EN and
+TRIM_EN changing in either half of CLK40. With the off state set on a
+rising edge whenever the state used at that edge was 0 deg, 251 of the 300
+sequences held a pulse of one quarter period (12.5 ns). The case is a step
+from 270 to 0 deg on the rising edge itself: the falling edge before it was
+still at 270 deg and had just started a pulse, which the forced level then
+cut. The off state is now set only on a rising edge that follows a falling
+edge already at 0 deg, and no sequence held a short pulse after that. Each
+step from each of the four phases, taken in either half, then stretched
+exactly one half period by one, two or three quarter periods.
+
+12.2 PH came 0.14 ns early
+--------------------------
+
+The first cut drove PH from the output multiplexer through one inverter.
+CLK40 to DRV was then 1.295 ns at tt against 1.439 ns with the BPSK
+selector, and 0.12 ns early at ff_cold, which would have moved the trim's
+centred PD decision by about 1 deg. Two more inverters gave 1.341 ns. The
+multiplexer now drives the BPSK flop's own output stages, a NOR that also
+holds PH high in reset and three inverters, and CLK40 to DRV is 1.428,
+1.662 and 1.224 ns at tt, ss_hot and ff_cold against 1.439, 1.678 and
+1.232 ns before, within 0.02 ns (the drive path into 2.3 pF at a 20 ps
+cap, on the schematic, in a scratch deck not kept in the project).
+
+12.3 CPU of a larger selector
+-----------------------------
+
+The selector grew from 80 to 284 transistors and the macro's from about 300
+to about 500. The link at tt and 1.8 V took 567 s of CPU, against 281 to
+298 s recorded in note 5.3, with 3 % more time points (119,457 against
+116,258), so the time of each point grew with the device count. Three
+changes were tried.
+
+* Time points forced from 2.3 to 6.3 ns after each CLK40 falling edge by
+  the corners of a repeating PWL source, every 0.2 ns, with a 0.4 ns cap
+  elsewhere. The link at tt gave the same code (15), 14.902 mA and
+  2.01 deg, in 93,090 points, but 617 s of CPU beside four other runs,
+  because ngspice steps at about half a corner's spacing after every
+  breakpoint. It was not kept, and the link keeps its 0.1 ns cap.
+* The selector without the latch that copied DIV on the falling edge, whose
+  value the divider's master already holds, and without reset on the four
+  latches that are open while CLK40 is low, which their inputs set at the
+  operating point: 252 transistors. Run alone through the steps and mode
+  changes of the driver_qpsk bench and more, at a 0.4 ns cap in a scratch
+  deck, it gave the same pulse lengths at ss_hot, ss_cold and ff_cold as
+  before (shortest 24.90 to 24.94 ns), and CLK40 to DRV stayed 1.428 ns at
+  tt.
+* The quadrature sampler's own bench drives PH from a source through a copy
+  of the selector's output inverter instead of the selector. The
+  quadrature flop samples PH half a CLK40 period from its edges, so the
+  decision instant at tt stayed at 3.788 ns, and the run took 72 s of CPU
+  instead of 368 s.
+
+The first whole `.ci/run` with the 252-transistor selector passed every row
+but took 2536 s (42.3 min) on 8 cores and 16,551 s of CPU. With eight link
+runs side by side each took 917 to 1081 s, over half of the link's
+30-minute time-out, and the planted fault on the QPSK driver bench took
+301 s because it re-ran that bench, steps and mode changes together, at
+every corner. The bench was split into driver_qpsk (steps) and
+driver_modes (mode pins), the fault now re-runs only the first, and the
+link's time-out was set to 40 minutes from those spans. The tests and the
+three small configurations were also run beside the macro's sign-off. The
+second whole run, with the same figures to the last digit, took 2688 s
+(44.8 min) and 18,492 s of CPU: the fault took 246 s, but every bench run
+was slower beside the extra processes (a qpsk run 422 to 570 s against 340
+to 443 s). Both runs miss the project's 40 minutes, and no change tried
+here closes it. Most of the time is the link's nine runs at the 0.1 ns cap,
+about half of all the CPU.
+
+12.4 Step settings of the QPSK benches
+--------------------------------------
+
+The qpsk and driver_qpsk benches step at 0.4 ns, as the model and driver
+benches do, chosen by their figures at half the cap. The table gives the
+first cut of the selector (284 transistors) at both caps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - 0.4 ns
+     - 0.2 ns
+   * - qpsk, tt, 1.8 V
+     - phase error, power, envelope
+     - 3.460 deg, 651.10 uW, 301.85 ns
+     - 3.469 deg, 651.18 uW, 301.85 ns
+   * - qpsk, tt, 1.8 V
+     - CPU
+     - 326 s
+     - 390 s
+   * - driver_qpsk, ss_cold
+     - shortest pulse, duty at 90 deg
+     - 24.632 ns, 50.548 %
+     - 24.584 ns, 50.598 %
+   * - driver_qpsk, ss_cold
+     - CPU
+     - 141 s
+     - 178 s
+
+Both runs gave 0 symbol errors and the same code (15). The 0.2 ns runs
+shared the machine with three others.
+
+12.5 Model power in QPSK
+------------------------
+
+The model switches the drive phasor in one carrier period and leaves out
+the stretched half period of each step. On the qpsk bench's pattern it
+reads 3.2 to 6.9 % above the transistors, most at 1.98 V (first cut of the
+selector, every corner and both supply ends), where the BPSK pattern of the
+model bench reads 1.8 to 5.3 % above. The difference was not traced
+further.

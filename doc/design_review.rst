@@ -10,9 +10,10 @@ reading and phasor arithmetic alone. Eight faults were found and fixed in the
 plan, and no limit was eased. A second reading of the plan later added three
 cases, which are listed in section 3. The schematic and the extracted
 design had reviews of their own (sections 4 and 5), and the four-trap
-design and the plan for drawing the remaining leaves another (section 6). Each row below names the
-test or run that covers the fault, and says plainly where that test is not
-built yet.
+design and the plan for drawing the remaining leaves another (section 6),
+and the QPSK plan a last one (section 7). Each row below names the test or
+run that covers the fault, and says plainly where that test is not built
+yet.
 
 2. Findings of the first review
 ===============================
@@ -318,3 +319,42 @@ with what was done and the run that now covers it.
        the 12 trim cases
      - quad_sampler bench at every corner (built); the layout itself is
        not drawn yet
+
+7. Review of the QPSK plan
+==========================
+
+The plan for a QPSK mode was reviewed by reading and by timing the phase
+steps by hand, before the phase selector was redesigned. The table gives
+each case with the fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the carrier at 90 or 270 deg, QPSK_EN falling, TRIM_EN rising
+       or TX_EN falling is also a phase step. Taken on the next rising
+       edge alone it leaves a 12.5 ns pulse, and in trim with DATA_Q high
+       the carrier would sit on CLK40's falling edge, the quadrature
+       sampler's own edge.
+     - risks min_pulse and the trim
+     - Every mode pin acts through the wanted phase, which the phase state
+       follows one quarter period at a time, only ever delaying the next
+       DRV edge. TX_EN low forces PH high only on a rising edge that
+       follows a falling edge at 0 deg. Trim forces QPSK off as well as
+       DATA
+     - driver_modes bench at every corner, each pin at 90 and 270 deg in
+       both half periods of CLK40 (qpsk_mode_pulse row); driver_qpsk bench,
+       every step from every phase (qpsk_min_pulse row)
+   * - A QPSK bench that takes its envelope reference after 0.8 us of
+       carrier from rest sees 0.97 of the final amplitude, so the 80 %
+       threshold sits 2 to 3 % low and a 180 deg recovery reads about
+       15 ns short.
+     - wrong figure on a project row
+     - The qpsk bench sends 1.5 us of carrier before its first symbol and
+       takes the reference over the last 10 periods of it
+     - qpsk bench, qpsk_envelope_recovery row at every corner and both
+       supply ends

@@ -1,8 +1,9 @@
 # dock-coil
 
 dock-coil is a hard macro on SKY130 for a capsule-endoscope camera chip. It
-drives the uplink coil of a 20 MHz inductive link with BPSK at
-2.5 Msymbol/s from one 1.62 to 1.98 V supply, across -20 to 85 C. A
+drives the uplink coil of a 20 MHz inductive link with BPSK, or QPSK with
+two bits a symbol, at 2.5 Msymbol/s from one 1.62 to 1.98 V supply, across
+-20 to 85 C. A
 square-wave CMOS driver feeds the coil tank through four parallel LC traps
 tuned to the 3rd, 5th, 7th and 9th harmonics (class-F style) and a small
 series drive capacitor C_D, so only the fundamental draws current and the
@@ -11,8 +12,9 @@ in-circuit successive-approximation trim, tunes the tank to resonance in
 production.
 
 ```
- CLK40 ──┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ─> L5||C5 ─> L7||C7 ─> L9||C9 ─> C_D ──TANK──┬── L1 + r_s ── VMID
- DATA ───┘                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.7 pF      ├── 39 pF
+ CLK40 ──────┬─> phase_select ──PH──> predriver ──> output_stage ──DRV──> L3||C3 ─> L5||C5 ─> L7||C7 ─> L9||C9 ─> C_D ──TANK──┬── L1 + r_s ── VMID
+ DATA, DATA_Q┤                                                     pad    60 MHz    100 MHz   140 MHz   180 MHz   5.7 pF      ├── 39 pF
+ QPSK_EN ────┘                                                                                                                 │
  CLK40, PH ─> quad_sampler <── zc_comparator <── TANK, VMID                                                               ├── cap_bank <── trim_fsm
               │ PD               ^ IBIAS                                                                                   └── pad, ESD
               v                  │
@@ -39,29 +41,36 @@ the margins, the model's long records and the plots.
 | Figure | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|
 | Coil current at the fundamental | at least 13 mA pp at 1.62 V | 13.12 mA pp | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
-| Tank beyond the chip's rails | at most 0.2 V at 1.98 V | 0.061 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
-| Chip VDD and VSS bounce beside it | printed | 0.023 V and 0.020 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
-| Tank pad clamp conduction, worst carrier cycle | at most 1 uA (own row) | 0.9 nA | ff_cold, 1.62 V | extracted core | `.ci/run` (link) |
+| Tank beyond the chip's rails | at most 0.2 V at 1.98 V | 0.060 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
+| Chip VDD and VSS bounce beside it | printed | 0.024 V and 0.021 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
+| Tank pad clamp conduction, worst carrier cycle | at most 1 uA (own row) | 0.6 nA | tt, 1.62 V | extracted core | `.ci/run` (link) |
 | Third harmonic of coil current | at most -30 dBc | -57.1 dBc | tt, 1.62 V | extracted core | `.ci/run` (link) |
 | Envelope back to 80 % after a reversal | at most 350 ns | 306 ns | ss_hot, 1.98 V | extracted core | `.ci/run` (link) |
 | Symbol errors after in-circuit trim | 0 | 0 of 12 | every corner, 1.62 and 1.98 V, and tt at 1.8 V | extracted core | `.ci/run` (link) |
-| Average power, random BPSK | at most 1600 uW | 644.2 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
-| Steady carrier's power | printed | 791.4 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
-| Energy per bit (stretch) | at most 0.36 nJ | 0.258 nJ | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
+| Average power, random BPSK | at most 1600 uW | 650.5 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
+| Steady carrier's power | printed | 797.2 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
+| Energy per bit (stretch) | at most 0.36 nJ | 0.260 nJ | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
 | Residual tank phase after the in-circuit search (own row) | at most 12 deg | 9.07 deg | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
 | Search votes that PD read against ZC (own row) | 0 | 0 of 60 to 81 judged | every corner, 1.62 and 1.98 V, and tt at 1.8 V | extracted core | `.ci/run` (link) |
 | DRV half periods other than 25 ns (own rows) | 0 | 0 | search, trim and model carriers, driver carrier | extracted core | `.ci/run` (link, trim, model, driver) |
-| DRV duty cycle, untrimmed | 50 +/- 1.5 % | 50.49 % | ss_cold | extracted core | `.ci/run` (driver) |
-| DRV duty cycle, 10 mismatch samples | 50 +/- 1.5 % | 50.24 % | tt | extracted core | `.ci/run` (driver) |
-| Shortest DRV pulse at reversals | at least 24 ns (own row) | 24.71 ns | ss_cold | extracted core | `.ci/run` (driver) |
+| DRV duty cycle, untrimmed | 50 +/- 1.5 % | 50.37 % | ss_cold | extracted core | `.ci/run` (driver) |
+| DRV duty cycle, 10 mismatch samples | 50 +/- 1.5 % | 50.23 % | tt | extracted core | `.ci/run` (driver) |
+| Shortest DRV pulse at reversals | at least 24 ns (own row) | 24.75 ns | ss_cold | extracted core | `.ci/run` (driver) |
 | Bias start-up to 5 % | at most 1000 ns | 342 ns | ss_cold | extracted comparator | `.ci/run` (bias) |
-| Residual tank phase, code chosen by the FSM on the model | at most 12 deg | 5.31 deg | ss_hot, L1 1.1 uH | model, then extracted core | `.ci/run` (trim) |
+| Residual tank phase, code chosen by the FSM on the model | at most 12 deg | 6.89 deg | ss_cold, L1 1.0 uH | model, then extracted core | `.ci/run` (trim) |
+| QPSK symbol errors, every pair of symbols (own row) | 0 | 0 of 17 | every corner, 1.62 and 1.98 V, and tt at 1.8 V | extracted core | `.ci/run` (qpsk) |
+| QPSK phase error at a symbol's last period (own row) | at most 10 deg | 3.51 deg | ff_cold, 1.98 V | extracted core | `.ci/run` (qpsk) |
+| QPSK envelope back to 80 % after a step (own row) | at most 350 ns | 305 ns | ss_hot, 1.98 V | extracted core | `.ci/run` (qpsk) |
+| QPSK energy per bit (own row) | at most 0.36 nJ | 0.130 nJ | tt, 1.8 V, 27 C | extracted core | `.ci/run` (qpsk) |
+| Shortest DRV pulse, every QPSK step (own row) | at least 24 ns | 24.62 ns | ss_cold | extracted core | `.ci/run` (driver_qpsk) |
+| Shortest DRV pulse, mode pins at 90 and 270 deg (own row) | at least 24 ns | 24.62 ns | ss_cold | extracted core | `.ci/run` (driver_modes) |
+| DRV duty cycle at 90 deg (own row) | 50 +/- 1.5 % | 50.55 % | ss_cold | extracted core | `.ci/run` (driver_qpsk) |
 | PD decision window of the sampler (own row) | at most 0.1 ns | none at 0.02 ns steps | every corner | schematic | `.ci/run` (quad_sampler) |
-| CLK40 falling edge to the PD decision (own rows) | centred value +/- 0.3 ns | 3.788, 5.245, 3.944 and 2.788 ns, each its centred value | tt, ss_hot, ss_cold, ff_cold | schematic | `.ci/run` (quad_sampler) |
+| CLK40 falling edge to the PD decision (own rows) | centred value +/- 0.3 ns | 3.788, 5.246, 3.945 and 2.787 ns, each its centred value | tt, ss_hot, ss_cold, ff_cold | schematic | `.ci/run` (quad_sampler) |
 | Output stage on-resistance (own row) | at most 50 Ohm | 44.9 Ohm | ss_cold | extracted | `.ci/run` (output_stage) |
 | Comparator offset, 10 mismatch samples (own row) | at most 10 mV | 4.65 mV | tt | extracted | `.ci/run` (zc_comparator) |
 | Smallest bank step, 10 mismatch samples (own row) | at least 0.4 pF | 0.639 pF | tt | extracted | `.ci/run` (cap_bank) |
-| Model against transistors on power | within 10 % | 5.32 % | ff_cold | model and extracted core | `.ci/run` (model) |
+| Model against transistors on power | within 10 % | 5.13 % | ff_cold | model and extracted core | `.ci/run` (model) |
 | Failures of the self-checking FSM bench | 0 | 0 of 59 checks | tt block values | RTL on the model | `.ci/run` (fsm) |
 | Unknown FSM outputs after reset | 0 | 0 in 54 cases | every mode | RTL in Icarus | `.ci/run` (fsm_reset) |
 | FSM route and DRC violations | 0 | 0 | sky130_fd_sc_hd | routed FSM | `.ci/run` (fsm_flow) |
@@ -69,9 +78,9 @@ the margins, the model's long records and the plots.
 
 The worst coil current comes from an in-circuit search that ended one code
 later than the model's choice, 9.1 deg off resonance, which costs about
-1 % of the current. At tt the coil carries 14.90 mA pp for 644.2 uW with
+1 % of the current. At tt the coil carries 14.90 mA pp for 650.5 uW with
 random BPSK, about 23 uA pp per uW. The model's record of 1000 PRBS
-symbols at the same corner gives 661.6 uW and 0.265 nJ a bit (`make
+symbols at the same corner gives 667.5 uW and 0.267 nJ a bit (`make
 plots`, datasheet section 7). The in-circuit trim of the link bench lands
 at codes 14 to 17 at 1.0 uH, and at the codes of section 2 across the coil
 range. The FSM searching on the model chooses
@@ -79,12 +88,25 @@ range. The FSM searching on the model chooses
 1.0 and 1.1 uH). TX_EN must stay low until 5 ms after VDD is stable, so
 that VMID has settled before the tank swings.
 
+QPSK carries two bits a symbol on the same carrier (datasheet section 9).
+At tt and 1.8 V the qpsk bench's 17 symbols, in which every step of 0, 90,
+180 and 270 deg comes four times as in random data, cost 649.8 uW and
+0.130 nJ a bit, beside BPSK's 0.260 nJ on the link bench. The model's
+record of 1000 random QPSK symbols gives 673.0 uW and 0.135 nJ a bit, with
+a received phase spread of 1.86 deg sigma and 2.67 deg at worst, beside
+0.267 nJ a bit for its 1000 PRBS symbols (`make model-qpsk-record`). On the
+qpsk bench's pattern the model reads 3.2 to 6.9 % above the transistors,
+4.3 % at tt. The phase selector of the QPSK mode is about three times the
+BPSK one (252 transistors against 80), which about doubled the CPU of a
+link run (design notes, section 12.3).
+
 Every bench whose result hinges on a flop's or a comparator's decision
 steps finely enough to resolve it, as chosen by its own figures at half the
 step (design notes, section 11): the link at 0.1 ns, the drive and tank
 characterisation at 0.1 ns, the quadrature sampler's own bench at 20 ps,
-and the trim, model and driver benches at 0.4 ns, where a count of odd DRV
-half periods holds their toggles. The step cap of a link, trim, model or
+and the trim, model, driver, qpsk, driver_qpsk and driver_modes benches at
+0.4 ns, where a count of odd DRV half periods, or the QPSK figures at half
+the step, hold their decisions (design notes, section 12.4). The step cap of a link, trim, model or
 driver run is the bench parameter `step_cap`, for example `--at
 step_cap=0.05n`.
 
@@ -113,7 +135,10 @@ The specification's rows are held at 1.0 uH in CI. `make link-l1-sweep`
 runs the link bench at L1 of 0.90, 0.95, 1.00, 1.05 and 1.10 uH at every
 corner and both supply ends with the output core extracted, beside the trim
 bench at each case for the model's code, and gathers both in one table.
-Its recorded run, on the design of section 1, gave the table below. Each
+Its recorded run, made on the BPSK phase selector that preceded the QPSK
+mode and not re-run since, gave the table below. Today's selector brings PH
+to DRV within 0.02 ns of that one and draws about 7 uW more at tt (design
+notes, section 12). Each
 cell gives the in-circuit code and the model's code, the residual phase
 after the in-circuit search, the coil current and the tank beyond the
 chip's rail.
@@ -160,7 +185,7 @@ transistors and with CLK40 at its duty ends, from `sweeps/crossings.toml`.
 The link bench runs where the board's parts set its amplitude rows. The
 output core is extracted, and the trim bench's FSM chooses its code on the
 model as in the sign-off. Every case met its limit in the recorded run of
-the target on the design of section 1, given below with the signed residual
+the target on the BPSK phase selector, not re-run since, given below with the signed residual
 phase and the code.
 
 | Case | DRV duty | Shortest pulse | Bias start-up | Residual phase / code at 0.9, 1.0, 1.1 uH |
@@ -205,47 +230,56 @@ and `doc/layout_cap_bank.png`, made from the built GDS by `make layout-png`.
 
 ## 5. Sign-off time
 
-The whole `.ci/run` of section 6 took 1102 s of wall time on 8 cores and
-5881 s of CPU (user and system), 67 % of the 8 cores. The macro's
-configuration took 824 s for its rows and 152 s for its three planted
-faults. The table gives each bench's runs, each run's span from its first
-file to its last on 8 busy cores (one ngspice or Icarus thread a run, so
-the span bounds its CPU), and its time-out.
+The whole `.ci/run` of section 6 took 2688 s (44.8 min) of wall time on 8
+cores and 18,492 s of CPU (user and system), 86 % of the 8 cores, over the
+40 minutes that the project allows it. The macro's configuration took
+2407 s for its rows and 246 s for its four planted faults. The table gives
+each bench's runs, each run's span from its first file to its last on 8
+busy cores (one ngspice or Icarus thread a run, so the span bounds its
+CPU), and its time-out.
 
 | Bench | Runs | Each | In all | Time-out |
 |---|---|---|---|---|
-| link | 9 | 416 to 829 s | 4307 s | 30 min |
-| trim | 12 | 104 to 124 s | 1354 s | 30 min |
-| quad_sampler | 4 | 165 to 175 s | 680 s | 10 min |
-| model | 4 | 149 to 190 s | 679 s | 30 min |
-| driver | 14 | 17 to 24 s | 282 s | 10 min |
-| fsm_flow | 1 | 123 s | 123 s | 15 min |
-| fsm | 1 | 11 s | 11 s | 5 min |
-| bias | 4 | 4 to 5 s | 19 s | 10 min |
-| fsm_reset | 1 | 1 s | 1 s | 5 min |
+| link | 9 | 767 to 1049 s | 8448 s | 40 min |
+| qpsk | 9 | 422 to 570 s | 4292 s | 30 min |
+| trim | 12 | 145 to 193 s | 1948 s | 30 min |
+| model | 4 | 274 to 386 s | 1251 s | 30 min |
+| driver | 14 | 41 to 65 s | 761 s | 10 min |
+| driver_qpsk | 4 | 88 to 123 s | 410 s | 10 min |
+| driver_modes | 4 | 77 to 102 s | 355 s | 10 min |
+| quad_sampler | 4 | 73 to 79 s | 298 s | 10 min |
+| fsm_flow | 1 | 95 s | 95 s | 15 min |
+| fsm | 1 | 9 s | 9 s | 5 min |
+| bias | 4 | 4 s | 16 s | 10 min |
+| fsm_reset | 1 | 0 s | 0 s | 5 min |
 
-The machine was not idle during that run. Two test runs and about ten
-single-thread ngspice runs of other work shared it, and the 829 s link run
-(at tt and 1.8 V) overlapped six of them. The other eight link runs took
-416 to 476 s. The earlier whole run on the same circuits, shared with three
-or four other runs, took 990 s of wall time and 5161 s of CPU, with link
-runs of 279 to 380 s. Every span stays within half of its bench's time-out.
-The sampler fault is caught on the quadrature sampler's own bench in 152 s,
-where re-running the 12 trim cases for it took 592 s before.
+A link run's span is taken from the start of its ngspice run, because one
+of the nine waited 917 s for a free core before it started. The QPSK phase
+selector about doubled a link run's CPU (design notes, section 12.3), and
+the link runs took 917 to 1081 s in an earlier whole run with the same
+circuits, so the link's time-out is 40 minutes and each run stays within
+half of it. That earlier run, with the tests and the other configurations
+run after the macro's instead of beside it and the QPSK driver bench as one
+run, took 2536 s (42.3 min) and 16,551 s of CPU, with the same figures to
+the last digit. Neither meets the 40 minutes, and the miss is listed in
+section 6.
 
 ## 6. Continuous integration
 
 `.ci/run` installs what it uses, checks for the machine's tools (ngspice,
 Icarus, Verilator, Magic, OpenROAD, Yosys, `$PDK_ROOT` and `$FLOW_HOME`),
-builds the co-simulation models, the layout and the merged extraction, runs
-the tests, then `signoff run` on each configuration in `signoff/`, and
-prints the pending list. Its recorded run, on a clean clone with an empty
-HOME, passed 247 tests and ended SIGNOFF PASS for every configuration, the
-macro's: "SIGNOFF PASS dock_coil: 3 passed; not applicable: logic,
-liberty, arcs, reference, rebuilt, goals", with 31 of 31 rows and its three
-planted faults caught, and output_stage's layout fault caught in its own
-configuration. The pending list is empty. The same figures, to the last
-digit, came from the earlier whole run of section 5.
+builds the co-simulation models, the layout and the merged extraction, then
+runs the tests and `signoff run` on each configuration in `signoff/` side
+by side, prints each log whole, and prints the pending list. Its recorded
+run, on a clean clone with an empty HOME, passed 320 tests and ended
+SIGNOFF PASS for every configuration, the macro's: "SIGNOFF PASS
+dock_coil: 3 passed; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals", with 38 of 38 rows and its four planted faults caught, and
+output_stage's layout fault caught in its own configuration. The pending
+list is empty. The run took 44.8 minutes on 8 cores, over the 40 minutes
+that the project allows `.ci/run`. Running the tests and the small
+configurations beside the macro's cost more CPU in every run than it saved
+(section 5).
 
 ## 7. Use
 
@@ -261,13 +295,19 @@ BPSK at the typical corner:
     make rtl extract
     make link
 
+and the whole macro sending QPSK at the code of the model's trim, and the
+drive path through every QPSK step and every mode change:
+
+    make qpsk driver_qpsk driver_modes
+
 Pass the tests of the measurement code:
 
     make test
 
 `make model-records` runs the model's long records (L1 in 11 steps with the
-trim at each, all 32 codes, 1000 PRBS symbols, the supply sweep, and the
-search over 41 coils whose mean residual phase centres the PD decision)
+trim at each, all 32 codes, 1000 PRBS symbols, 1000 random QPSK symbols, the
+supply sweep, and the search over 41 coils whose mean residual phase
+centres the PD decision), `make model-qpsk-record` the QPSK record alone,
 with the block values of `CORNER`, and `make plots` makes the datasheet's plots
 (it installs matplotlib with pip when it is missing). Every bench runs the
 two-trap board of the previous release when given `--at traps=2 --at
@@ -302,7 +342,7 @@ The files are grouped as follows.
 | `model/` | the real-number model of driver and tank, its runner, and the typical block values that the FSM bench reads (generated by `make model/params_tt.par`) |
 | `flow/` | the FSM's OpenROAD flow settings, constraints and timing scripts |
 | `benches/` | ngspice testbenches, the tester sequence in SystemVerilog |
-| `dockcoil/` | measurement code that turns waveforms into figures, the block simulations that set the model, the model, trim, sampler and logic benches, the model's records, the sweep table, the finger merge of the extraction, and the plots |
+| `dockcoil/` | measurement code that turns waveforms into figures, the block simulations that set the model, the model, trim, QPSK, sampler and logic benches, the model's records, the sweep table, the finger merge of the extraction, and the plots |
 | `tests/` | tests of the measurement code, with their inputs and the planted faults in `tests/cases/` |
 | `signoff/` | the sign-off configurations (the macro and each drawn block), the locked limits and the pending list |
 | `sweeps/` | the configuration of the corner crossings |
