@@ -6,37 +6,37 @@
 * Gates
 * --------------------------------------------------------------------------
 .subckt phase_select_inv A Y VDD VSS wn=0.5 wp=1.0
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}$ 2x N by default, for balanced edges
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}$ near min by default
 .ends phase_select_inv
 
 .subckt phase_select_nand2 A B Y VDD VSS
-XPA Y  A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB Y  B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNA Y  A NS  VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA Y  A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ as the inverter's P, one on at a time
+XPB Y  B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ as the inverter's P, one on at a time
+XNA Y  A NS  VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ 2x the inverter's N, two in series
+XNB NS B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ 2x the inverter's N, two in series
 .ends phase_select_nand2
 
 .subckt phase_select_nor2 A B Y VDD VSS
-XPA PS A VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB Y  B PS  VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNA Y  A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNB Y  B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPA PS A VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ 2x the inverter's P, two in series
+XPB Y  B PS  VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ 2x the inverter's P, two in series
+XNA Y  A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                         $ as the inverter's N
+XNB Y  B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                         $ as the inverter's N
 .ends phase_select_nor2
 
 .subckt phase_select_nor3 A B C Y VDD VSS
-XPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPB P2 B P1  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPC Y  C P2  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNA Y  A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNB Y  B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNC Y  C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPA P1 A VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                           $ 3x the inverter's P, three in series
+XPB P2 B P1  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                           $ 3x the inverter's P, three in series
+XPC Y  C P2  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                           $ 3x the inverter's P, three in series
+XNA Y  A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                         $ as the inverter's N
+XNB Y  B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                         $ as the inverter's N
+XNC Y  C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                         $ as the inverter's N
 .ends phase_select_nor3
 
 * Transmission gate, on while EN is high
 .subckt phase_select_tg A Y EN ENB VDD VSS
-XP A ENB Y VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XN A EN  Y VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP A ENB Y VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58                           $ 2x N, so both halves pass alike
+XN A EN  Y VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                           $ small, loads the clock least
 .ends phase_select_tg
 
 * --------------------------------------------------------------------------
@@ -49,14 +49,14 @@ XN A EN  Y VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps
 XRI  RN  R   VDD VSS phase_select_inv
 XT1  D   M   CLKB CLK  VDD VSS phase_select_tg
 XM   M   RN  MQ  VDD VSS phase_select_nand2
-XMF  MQ  MF  VDD VSS phase_select_inv wn=0.42 wp=0.42
+XMF  MQ  MF  VDD VSS phase_select_inv wn=0.42 wp=0.42                                                           $ min keeper, its TG is off while D drives M
 XT2  MF  M   CLK  CLKB VDD VSS phase_select_tg
 XT3  MQ  S   CLK  CLKB VDD VSS phase_select_tg
 XS   S   R   QI  VDD VSS phase_select_nor2
-XSF  QI  SF  VDD VSS phase_select_inv wn=0.42 wp=0.42
+XSF  QI  SF  VDD VSS phase_select_inv wn=0.42 wp=0.42                                                           $ min keeper, its TG is off while MQ drives S
 XT4  SF  S   CLKB CLK  VDD VSS phase_select_tg
-XQB  QI  QB  VDD VSS phase_select_inv wn=0.65 wp=1.5
-XQ   QB  Q   VDD VSS phase_select_inv wn=0.65 wp=1.5
+XQB  QI  QB  VDD VSS phase_select_inv wn=0.65 wp=1.5                                                            $ drives the multiplexers' TGs
+XQ   QB  Q   VDD VSS phase_select_inv wn=0.65 wp=1.5                                                            $ drives the multiplexers' TGs
 .ends phase_select_dff
 
 * --------------------------------------------------------------------------
@@ -69,16 +69,16 @@ XQ   QB  Q   VDD VSS phase_select_inv wn=0.65 wp=1.5
 .subckt phase_select_latch D EN ENB RN Q QB VDD VSS
 XT1  D   M   EN  ENB VDD VSS phase_select_tg
 XM   M   RN  QB  VDD VSS phase_select_nand2
-XMF  QB  MF  VDD VSS phase_select_inv wn=0.42 wp=0.42
+XMF  QB  MF  VDD VSS phase_select_inv wn=0.42 wp=0.42                                                           $ min keeper, its TG is off while D drives M
 XT2  MF  M   ENB EN  VDD VSS phase_select_tg
-XQ   QB  Q   VDD VSS phase_select_inv wn=0.42 wp=1.0
+XQ   QB  Q   VDD VSS phase_select_inv wn=0.42 wp=1.0                                                            $ drives TG gates
 .ends phase_select_latch
 
 * without reset, for the latches open while CLK40 is low
 .subckt phase_select_latch_plain D EN ENB Q QB VDD VSS
 XT1  D   M   EN  ENB VDD VSS phase_select_tg
-XMI  M   QB  VDD VSS phase_select_inv wn=0.42 wp=1.0
-XMF  QB  Q   VDD VSS phase_select_inv wn=0.42 wp=1.0
+XMI  M   QB  VDD VSS phase_select_inv wn=0.42 wp=1.0                                                            $ drives TG gates and its own keeper
+XMF  QB  Q   VDD VSS phase_select_inv wn=0.42 wp=1.0                                                            $ keeper and Q, its TG is off while D drives M
 XT2  Q   M   ENB EN  VDD VSS phase_select_tg
 .ends phase_select_latch_plain
 
