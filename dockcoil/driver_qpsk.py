@@ -12,7 +12,7 @@ from .characterise import SimulationError, run_deck, write_deck
 from .figures import DUTY_SKIP_PERIODS, duty_cycle
 from .qpsk import GRAY_PAIRS, PATTERN, QUARTER_DEG
 from .report import print_figures
-from .transistor_runs import CLOCK_PERIOD, EDGE, clock_edge
+from .transistor_runs import CLOCK_PERIOD, clock_edge, step_source
 from .waveform import InputError, crossings, read_params, read_record
 
 COLUMNS  = ("drv", "rst_n", "tx_en", "trim_en", "qpsk_en", "data", "data_q")
@@ -102,17 +102,9 @@ def schedule(part):
 def pin_sources(changes):
     """One PWL source a pin, low from the start, with 0.3 ns edges centred on
     each change."""
-    lines = []
-    for pin, source in PINS.items():
-        points, level = ["0 0"], 0
-        for time, name, new in sorted(changes):
-            if name != pin or new == level:
-                continue
-            points += [f"{time - EDGE / 2:.6e} {'{vdd}' if level else 0}",
-                       f"{time + EDGE / 2:.6e} {'{vdd}' if new else 0}"]
-            level = new
-        lines.append(f"{source} 0      PWL(" + "  ".join(points) + ")")
-    return lines
+    ordered = sorted(changes)
+    return [step_source(source, [(time, level) for time, name, level in ordered if name == pin])
+            for pin, source in PINS.items()]
 
 
 # ==========================================================================

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import model, qpsk
 from .transistor_runs import prbs7
 from .waveform import InputError
 
@@ -110,9 +110,8 @@ def phase_spread(phases, steps):
     steps = np.asarray(steps, dtype=float)
     if phases.size == 0 or phases.shape != steps.shape:
         raise InputError(f"{phases.size} phases for {steps.size} symbols")
-    error = phases + 90.0 * steps
-    rotation = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(error))))))
-    residual = (error - rotation + 180.0) % 360.0 - 180.0
+    rotation = qpsk.common_rotation(phases, steps)
+    residual = qpsk.phase_errors(phases, steps, rotation)
     return float(np.std(residual)), float(np.max(np.abs(residual))), rotation
 
 

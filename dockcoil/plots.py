@@ -12,8 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .qpsk import PATTERN, QPSK_COLUMNS, common_rotation, ideal_degrees, symbol_window
-from .waveform import InputError, Spectrum, read_record
+from .qpsk import PATTERN, QPSK_COLUMNS, QPSK_PARAMS, constellation, ideal_degrees, symbol_window
+from .transistor_runs import CLOCK_PERIOD, SYMBOL_EDGES
+from .waveform import InputError, read_params, read_record
 
 PERIOD = 50e-9
 SIZE = (6.0, 3.2)
@@ -138,17 +139,14 @@ def coil_plot(runs, out):
 def qpsk_plot(runs, out):
     folder = runs / "qpsk/spec/qpsk/tt_vdd_1.8/transistors"
     record = read_record(folder / "model_run.dat", QPSK_COLUMNS)
+    params = read_params(folder / "model_run.par", QPSK_PARAMS)
     first_change, stop = symbol_window(len(PATTERN))
-    coil = Spectrum(record.time, record["icoil"], 1 / PERIOD)
-    reference = coil.coefficient(1, first_change - 10 * PERIOD, 10)
+    symbol = SYMBOL_EDGES * CLOCK_PERIOD
+    _, coil, reference, _, rotation = constellation(record, params, PATTERN, first_change, symbol)
 
     # phase over each carrier period, from two symbols before the first
-    starts = np.arange(first_change - 16 * PERIOD, stop - PERIOD, PERIOD)
+    starts = np.arange(first_change - 2 * symbol, stop - PERIOD, PERIOD)
     phase = np.degrees(np.angle(coil.coefficient(1, starts, 1) / reference))
-    symbol = 8 * PERIOD
-    ends = first_change + (np.arange(len(PATTERN)) + 1) * symbol
-    last = np.degrees(np.angle(coil.coefficient(1, ends - 4 * PERIOD, 4) / reference))
-    rotation = common_rotation(last, PATTERN)
     # angles drawn from -135 to 225 deg, so that no sent point sits on the cut
     def drawn(angle):
         return (np.asarray(angle) + 135) % 360 - 135

@@ -162,14 +162,21 @@ def phase_errors(angles, indices, rotation):
                      for angle, index in zip(angles, indices)])
 
 
-def received_points(record, params, symbols, first_change, symbol_s):
-    """Received angle of each symbol from the reference, and the common
-    rotation, both in degrees."""
+def constellation(record, params, symbols, first_change, symbol_s):
+    """Phase indices of a checked run, the coil current's Spectrum, the
+    reference phasor, each symbol's received angle and the common rotation."""
     indices = check_run(record, params, symbols, first_change, symbol_s)
     coil = Spectrum(record.time, record["icoil"], params["f_carrier"])
     reference = reference_carrier(coil, first_change)
     angles = symbol_angles(coil, reference, first_change, symbol_s, len(indices))
-    return angles, common_rotation(angles, indices)
+    return indices, coil, reference, angles, common_rotation(angles, indices)
+
+
+def received_points(record, params, symbols, first_change, symbol_s):
+    """Received angle of each symbol from the reference, and the common
+    rotation, both in degrees."""
+    _, _, _, angles, rotation = constellation(record, params, symbols, first_change, symbol_s)
+    return angles, rotation
 
 
 # ==========================================================================
@@ -216,16 +223,13 @@ def envelope_recovery(coil, record, indices, first_change, symbol_s):
 # ==========================================================================
 
 def qpsk_figures(record, params, symbols, first_change, symbol_s):
-    indices = check_run(record, params, symbols, first_change, symbol_s)
+    indices, coil, reference, angles, rotation = constellation(record, params, symbols,
+                                                               first_change, symbol_s)
     vdd, frequency = params["vdd"], params["f_carrier"]
     count = len(indices)
-    coil = Spectrum(record.time, record["icoil"], frequency)
-    reference = reference_carrier(coil, first_change)
     figures = {"coil_pp_ma": 2 * abs(reference) * 1e3, "symbols": count}
 
     # Decisions
-    angles = symbol_angles(coil, reference, first_change, symbol_s, count)
-    rotation = common_rotation(angles, indices)
     decisions = decide(angles, rotation)
     figures["symbol_errors"] = sum(decided != index for decided, index in zip(decisions, indices))
     figures["common_rotation_deg"] = rotation

@@ -69,19 +69,25 @@ def prbs7(seed, count):
     return bits
 
 
-def data_source(bits, first_change, level="{vdd}", source="VDATA   data_s"):
-    """Data pin PWL, low until first_change and then one bit a symbol, with
-    0.3 ns edges centred on each change."""
+def step_source(source, changes, level="{vdd}"):
+    """PWL source, low from the start, that steps to each (time, bit) in
+    turn with a 0.3 ns edge centred on the time. A bit equal to the one
+    before adds no edge."""
     points, previous = ["0 0"], 0
-    symbol = SYMBOL_EDGES * CLOCK_PERIOD
-    for index, bit in enumerate(bits):
+    for middle, bit in changes:
         if bit == previous:
             continue
-        middle = first_change + index * symbol
         points += [f"{middle - EDGE / 2:.6e} {level if previous else 0}",
                    f"{middle + EDGE / 2:.6e} {level if bit else 0}"]
         previous = bit
     return f"{source} 0      PWL(" + "  ".join(points) + ")"
+
+
+def data_source(bits, first_change, level="{vdd}", source="VDATA   data_s"):
+    """Data pin PWL, low until first_change and then one bit a symbol."""
+    symbol = SYMBOL_EDGES * CLOCK_PERIOD
+    changes = [(first_change + index * symbol, bit) for index, bit in enumerate(bits)]
+    return step_source(source, changes, level)
 
 
 # QPSK pins of a BPSK run
