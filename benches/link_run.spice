@@ -34,8 +34,36 @@ RQPSK   qlow_s qpsk_en 50
 .csparam r9        = {r9}
 .csparam cd        = {cd}
 
-* step cap
-.param step_cap = 0.1n
+* Time step. A 0.4 ns cap resolves the tank, DRV and the power, as on the
+* other co-simulation benches. The quadrature sampler's PD flop decides
+* within 0.1 to 0.3 ns of SCLK's rising edge, which comes 2.65 to 5.25 ns
+* after a CLK40 falling edge at the four corners. During the in-circuit
+* search every CLK40 falling edge is therefore followed by a window of
+* breakpoints 0.2 ns apart, from 2.0 to 6.6 ns after the edge's midpoint:
+* the corners of six PULSE sources, each with four corners 0.2 ns apart and
+* starting 0.8 ns after the one before. Only their corners act; each source
+* drives nothing but its own resistor. ngspice restarts with a short step
+* after each breakpoint, so no step in a window is longer than about 0.11 ns
+* (design notes, section 12.6). Both phases of the divide-by-2 flop are
+* covered, so the link_late bench's sampler edges are too.
+.param step_cap    = 0.4n
+.param search_from = 200n    $ before the search's first SCLK edge, at 0.24 us
+.param search_to   = 4.5u    $ after its last, at 4.49 us; DONE rises at 4.47 us
+.param fall_mid    = {1.15n + clk_duty*25n}                  $ CLK40's first falling edge, midpoint
+.param windows     = {floor((search_to - search_from)/25n)}  $ one a CLK40 period
+.param window_at   = {search_from + fall_mid + 2.0n}
+VWIN0   win0   0     PULSE(0 1 {window_at}      0.2n 0.2n 0.2n 25n {windows})
+VWIN1   win1   0     PULSE(0 1 {window_at+0.8n} 0.2n 0.2n 0.2n 25n {windows})
+VWIN2   win2   0     PULSE(0 1 {window_at+1.6n} 0.2n 0.2n 0.2n 25n {windows})
+VWIN3   win3   0     PULSE(0 1 {window_at+2.4n} 0.2n 0.2n 0.2n 25n {windows})
+VWIN4   win4   0     PULSE(0 1 {window_at+3.2n} 0.2n 0.2n 0.2n 25n {windows})
+VWIN5   win5   0     PULSE(0 1 {window_at+4.0n} 0.2n 0.2n 0.2n 25n {windows})
+RWIN0   win0   0     1k
+RWIN1   win1   0     1k
+RWIN2   win2   0     1k
+RWIN3   win3   0     1k
+RWIN4   win4   0     1k
+RWIN5   win5   0     1k
 .csparam step_cap_s = {step_cap}
 
 .control

@@ -491,8 +491,9 @@ SCLK as low at tt, and moved SCLK by up to 0.39 ns from one period to the
 next. At 0.2 ns no offset was read both ways but SCLK still moved by 0.09
 to 0.21 ns (`make sampler-steps`, design notes, section 11.2, run while
 the bench took PH from phase_select). The link
-bench therefore steps at 0.1 ns and counts every misread vote of its
-search.
+bench therefore steps at most about 0.11 ns apart from 2.0 to 6.6 ns after
+every CLK40 falling edge of its search, 0.4 ns elsewhere (design notes,
+section 12.6), and counts every misread vote of its search.
 
 9. QPSK mode
 ============

@@ -972,7 +972,8 @@ settings.
      - Step cap
      - The figures at half the cap
    * - link, link_late
-     - 0.1 ns (was 0.4 ns)
+     - 0.1 ns (was 0.4 ns), since 0.4 ns with steps of at most 0.114 ns
+       around every SCLK edge of the search (note 12.6)
      - note 11.1 and 11.6: the same code, residual phase within 0.01 deg,
        no misread vote
    * - trim, transistor run
@@ -1270,3 +1271,63 @@ reads 3.2 to 6.9 % above the transistors, most at 1.98 V (first cut of the
 selector, every corner and both supply ends), where the BPSK pattern of the
 model bench reads 1.8 to 5.3 % above. The difference was not traced
 further.
+
+12.6 The link's step: fine only around SCLK during the search
+--------------------------------------------------------------
+
+The 0.1 ns cap of note 11.1 is there for one decision: the quadrature
+sampler's PD flop, whose master node switches within 0.1 to 0.3 ns of
+SCLK. With the larger selector it had become the link's main cost. The
+link at tt and 1.8 V over its whole 10.5 us, run two at a time on this
+machine in scratch copies of the CI run folder with ngspice's `rusage`,
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CPU
+     - Accepted points
+   * - 0.1 ns cap everywhere
+     - 484 s
+     - 119,515
+   * - 0.4 ns cap, breakpoints 0.2 ns apart from 2.0 to 6.6 ns after
+       every CLK40 falling edge of the search
+     - 346 s
+     - 73,220
+
+A 0.4 ns cap everywhere took 284 s and a 0.2 ns cap 335 s (57,881 and
+75,944 accepted points, three runs at a time), so the cap, not the edges,
+now sets most of the points. SCLK rises 2.65 to 5.25 ns after a CLK40
+falling edge at the four corners and both supply ends (the nine link runs
+of the last recorded CI), so the window holds every vote with margin at
+each end. The window follows every falling edge, so it holds both phases
+of the divide-by-2 flop (the link_late bench), and it ends at 4.5 us,
+after the search's last vote at 4.49 us. The points come from six PULSE
+sources of the bench, each driving only its own resistor, whose corners
+0.2 ns apart make breakpoints; ngspice restarts with a short step after
+each, and in the tt run no step inside a window was longer than 0.114 ns.
+`signoff sim` of the link at tt with the window against the last recorded
+CI run at the 0.1 ns cap:
+
+* code 15 at all three supplies, pd_misreads 0 of 59 judged votes, no odd
+  half period in the search;
+* coil current 14.908 against 14.901 mA, residual phase of the in-circuit
+  code 1.97 against 2.10 deg, power 650.67 against 650.48 uW, H3 -57.04
+  against -57.11 dBc, envelope 302.85 against 302.83 ns;
+* H5, H7 and H9 moved by 3 to 5 dB (-78.7, -83.5 and -102.2 dBc against
+  -75.8, -88.0 and -96.8 dBc). No row judges them; below about -75 dBc
+  they are set by the step in the carrier rather than by the circuit.
+
+The case that had failed at 0.4 ns (1.05 uH, ss_cold, 1.98 V, note 11.1)
+ended at code 13 with the window, as it did at 0.1 and 0.05 ns, with no
+misread vote and 1.04 deg of residual phase, in 454 s of CPU beside four
+other runs.
+
+Two other changes were tried and not kept. `.options klu`, which had saved
+13 % of a link run's CPU before the selector grew, stopped the tt link at
+5.86 us with a time step too small, and the driver bench at tt had not
+finished after 9.5 minutes of CPU where it takes about one. Running the
+tests and the small configurations beside the macro's sign-off (note 12.3)
+made every bench run slower, so `.ci/run` runs them one after another
+again.

@@ -267,8 +267,10 @@ with what was done and the run that now covers it.
        code 16 where the model chooses 12, because at the 0.4 ns step cap
        the PD flop read a high input as low in 13 of 20 periods.
      - wrong result of the production trim
-     - The link steps at 0.1 ns, the characterisation of t_sample and
-       t_cmp at 0.1 ns, each chosen by its own figures at half the cap
+     - The link steps at 0.1 ns, since then at 0.4 ns with steps of at
+       most about 0.11 ns around every SCLK edge of its search (design
+       notes, section 12.6); the characterisation of t_sample and t_cmp at
+       0.1 ns, each chosen by its own figures at half the cap
      - the recorded runs of design notes 11.1 and 11.6; pd_votes_read row
    * - No row judged the in-circuit search, and a wrong code lowers the
        overswing, so a trim error could hide a miss of tank_overswing.

@@ -102,13 +102,14 @@ link run (design notes, section 12.3).
 
 Every bench whose result hinges on a flop's or a comparator's decision
 steps finely enough to resolve it, as chosen by its own figures at half the
-step (design notes, section 11): the link at 0.1 ns, the drive and tank
+step (design notes, section 11): the link at 0.4 ns with steps of at most
+about 0.11 ns around every SCLK edge of its search (section 12.6), the drive and tank
 characterisation at 0.1 ns, the quadrature sampler's own bench at 20 ps,
 and the trim, model, driver, qpsk, driver_qpsk and driver_modes benches at
 0.4 ns, where a count of odd DRV half periods, or the QPSK figures at half
 the step, hold their decisions (design notes, section 12.4). The step cap of a link, trim, model or
-driver run is the bench parameter `step_cap`, for example `--at
-step_cap=0.05n`.
+driver run is the bench parameter `step_cap` (on the link, the cap outside
+the search's windows), for example `--at step_cap=0.05n`.
 
 The board parts are listed below, and VDD and VSS each take two pads with
 a 1 nH bond wire apiece.
