@@ -34,10 +34,10 @@ The block diagram shows the signal path and the board parts.
               ^ TX_EN, TRIM_EN, RST_N, TRIM_SET[4:0]
               v TRIM_CODE[4:0], TRIM_DONE, TRIM_RANGE
 
-At the typical corner the coil carries 14.90 mA pp at the fundamental for
-650.5 uW of average power with random BPSK, about 23 uA pp per uW, and
+At the typical corner the coil carries 14.91 mA pp at the fundamental for
+650.7 uW of average power with random BPSK, about 23 uA pp per uW, and
 0.260 nJ a bit (link bench at tt and 1.8 V, extracted core, `.ci/run`). The
-steady carrier alone draws 797.2 uW, and the model's record of 1000 PRBS
+steady carrier alone draws 797.3 uW, and the model's record of 1000 PRBS
 symbols gives 667.5 uW and 0.267 nJ a bit (section 7). QPSK carries two
 bits a symbol for about the same power, 649.8 uW and 0.130 nJ a bit on the
 qpsk bench at tt and 1.8 V (section 9).
@@ -161,14 +161,14 @@ shows as a failed trim.
 
 The macro is specified for the conditions below.
 
-===========  =========================================================================
-Condition    Value
-===========  =========================================================================
-Supply       1.62 to 1.98 V, 1.8 V typical
-Temperature  -20 to 85 C
-CLK40        40 MHz, duty 50 +/- 1 %, 0.3 ns edges from a 50 Ohm source
-DATA, DATA_Q one symbol per 16 CLK40 periods, changing 5 ns after a CLK40 rising edge
-===========  =========================================================================
+============  =========================================================================
+Condition     Value
+============  =========================================================================
+Supply        1.62 to 1.98 V, 1.8 V typical
+Temperature   -20 to 85 C
+CLK40         40 MHz, duty 50 +/- 1 %, 0.3 ns edges from a 50 Ohm source
+DATA, DATA_Q  one symbol per 16 CLK40 periods, changing 5 ns after a CLK40 rising edge
+============  =========================================================================
 
 The benches run at the four corners below. Rows of section 5 that name both
 supply ends are run at 1.62 and 1.98 V at each corner.
@@ -245,12 +245,12 @@ otherwise.
 Parameter                      Row                      Limit            Worst          Where                          Margin          Source            Run
 =============================  =======================  ===============  =============  =============================  ==============  ================  =========================
 Coil current, fundamental      coil_current             >= 13 mA pp      13.12 mA pp    ss_hot, 1.62 V                 0.12 mA         extracted core    `.ci/run` (link)
-Tank beyond either rail        tank_overswing           <= 0.2 V         0.060 V        ff_cold, 1.98 V                0.140 V         extracted core    `.ci/run` (link)
-Third harmonic                 third_harmonic           <= -30 dBc       -57.1 dBc      tt, 1.62 V                     27.1 dB         extracted core    `.ci/run` (link)
+Tank beyond either rail        tank_overswing           <= 0.2 V         0.062 V        ff_cold, 1.98 V                0.138 V         extracted core    `.ci/run` (link)
+Third harmonic                 third_harmonic           <= -30 dBc       -56.9 dBc      tt, 1.62 V                     26.9 dB         extracted core    `.ci/run` (link)
 Envelope back to 80 %          envelope_recovery        <= 350 ns        306 ns         ss_hot, 1.98 V                 44 ns           extracted core    `.ci/run` (link)
 Symbol errors, typical         function_typical         0                0 of 12        tt, 1.8 V                      met             extracted core    `.ci/run` (link)
 Symbol errors, corners         function_corners         0                0 of 12        every corner, 1.62 and 1.98 V  met             extracted core    `.ci/run` (link)
-Average power, random BPSK     average_power            <= 1600 uW       650.5 uW       tt, 1.8 V                      949.5 uW        extracted core    `.ci/run` (link)
+Average power, random BPSK     average_power            <= 1600 uW       650.7 uW       tt, 1.8 V                      949.3 uW        extracted core    `.ci/run` (link)
 Energy per bit (stretch)       energy_per_bit           <= 0.36 nJ       0.260 nJ       tt, 1.8 V                      0.100 nJ        extracted core    `.ci/run` (link)
 DRV duty cycle, untrimmed      duty_cycle               50 +/- 1.5 %     50.37 %        ss_cold                        1.13 points     extracted core    `.ci/run` (driver)
 DRV duty over mismatch         duty_cycle_mismatch      50 +/- 1.5 %     50.23 %        tt, 10 samples                 1.27 points     extracted core    `.ci/run` (driver)
@@ -263,10 +263,10 @@ Route and DRC violations       fsm_route                0                0      
 Setup slack                    fsm_setup                >= 0 ns          3.244 ns       slow, 5 % derate               3.244 ns        routed layout     `.ci/run` (fsm_flow)
 Hold slack                     fsm_hold                 >= 0 ns          0.156 ns       fast, 5 % derate               0.156 ns        routed layout     `.ci/run` (fsm_flow)
 Shortest DRV pulse             min_pulse                >= 24 ns         24.75 ns       ss_cold                        0.75 ns         extracted core    `.ci/run` (driver)
-Tank clamp conduction          tank_clamps_off          <= 1 uA          0.6 nA         tt, 1.62 V                     0.999 uA        extracted core    `.ci/run` (link)
-In-circuit residual phase      trim_in_circuit          <= 12 deg        9.07 deg       ss_hot, 1.62 V                 2.93 deg        extracted core    `.ci/run` (link)
-Tank settled where it is read  trim_in_circuit_settled  <= 1 %           0.035 %        ss_hot, 1.98 V                 0.96 points     extracted core    `.ci/run` (link)
-Search votes misread           pd_votes_read            0                0 of 60 to 81  every corner, both supplies    met             extracted core    `.ci/run` (link)
+Tank clamp conduction          tank_clamps_off          <= 1 uA          1.6 nA         ss_cold, 1.98 V                0.998 uA        extracted core    `.ci/run` (link)
+In-circuit residual phase      trim_in_circuit          <= 12 deg        9.19 deg       ss_hot, 1.62 V                 2.81 deg        extracted core    `.ci/run` (link)
+Tank settled where it is read  trim_in_circuit_settled  <= 1 %           0.025 %        ss_cold, 1.62 V                0.98 points     extracted core    `.ci/run` (link)
+Search votes misread           pd_votes_read            0                0 of 59 to 78  every corner, both supplies    met             extracted core    `.ci/run` (link)
 Odd DRV half periods, search   search_half_periods      0                0              every corner, both supplies    met             extracted core    `.ci/run` (link)
 Odd DRV half periods, trim     trim_half_periods        0                0              every corner, three coils      met             extracted core    `.ci/run` (trim)
 Odd DRV half periods, model    model_half_periods       0                0              every corner                   met             extracted core    `.ci/run` (model)
@@ -312,7 +312,8 @@ section 8.5), an estimate and not a simulated figure.
 ======================================
 
 These runs were made on the BPSK phase selector that preceded the QPSK
-mode and were not re-run on today's. Today's selector brings PH to DRV
+mode, with the link at a 0.1 ns step cap throughout, and were not re-run
+on today's selector or today's link step (design notes, section 12.6). Today's selector brings PH to DRV
 within 0.02 ns of that one at tt, ss_hot and ff_cold, so the trim's
 decision and the tank figures should move little, and it draws about
 7 uW more at tt (design notes, section 12).
@@ -618,7 +619,9 @@ The points below are unmet, estimated or not simulated.
   chose 14 (-3.2 deg on the transistors), which leaves the coil current
   0.12 mA over its limit. At 1.05 uH, ss_cold and 1.98 V the link ended at
   13 (+1.2 deg), where the model chose 12 (+6.3 deg) (design notes,
-  section 11.6).
+  section 11.6). In the CI run the link at ss_hot and 1.98 V ended at 15
+  (9.1 deg), where the earlier run at the 0.1 ns cap had ended at 14
+  (3.3 deg), with no misread vote in either (design notes, section 12.6).
 * QPSK is run at 1.0 uH only, at every corner and both supply ends, and
   not across the coil range or at the process crossings. The coil range
   sweep, the C_D ends and the crossings of section 6 were run on the BPSK

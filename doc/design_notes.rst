@@ -1,6 +1,6 @@
-=====================
+======================
 dock-coil design notes
-=====================
+======================
 
 Each note records a design failure met while building the macro, with its
 cause and the fix. Figures are from the schematic unless a note says
@@ -101,7 +101,7 @@ codes 7 to 27, at least four from either end at every corner and both ends
 of L1.
 
 3.5 Tank swing at the ends of the coil range
--------------------------------------------
+--------------------------------------------
 
 With C_D the drive is a Norton current of about omega C_N V1 into the tank,
 and the coil keeps its Q of 8 at every L1. The coil current is then about Q
@@ -1225,8 +1225,8 @@ second whole run, with the same figures to the last digit, took 2688 s
 (44.8 min) and 18,492 s of CPU: the fault took 246 s, but every bench run
 was slower beside the extra processes (a qpsk run 422 to 570 s against 340
 to 443 s). Both runs miss the project's 40 minutes, and no change tried
-here closes it. Most of the time is the link's nine runs at the 0.1 ns cap,
-about half of all the CPU.
+here closes it; note 12.6 gives the one that did. Most of the time is the
+link's nine runs at the 0.1 ns cap, about half of all the CPU.
 
 12.4 Step settings of the QPSK benches
 --------------------------------------
@@ -1323,6 +1323,95 @@ The case that had failed at 0.4 ns (1.05 uH, ss_cold, 1.98 V, note 11.1)
 ended at code 13 with the window, as it did at 0.1 and 0.05 ns, with no
 misread vote and 1.04 deg of residual phase, in 454 s of CPU beside four
 other runs.
+
+The nine link runs of the whole `.ci/run` on a clean clone, against the
+previous whole run at the 0.1 ns cap (spans on 8 busy cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Code
+     - In-circuit phase
+     - Coil current
+     - Beyond the rail
+     - Misread votes
+     - Span
+   * - tt, 1.8 V
+     - 15, 15
+     - 1.97, 2.10 deg
+     - 14.908, 14.901 mA
+     - 0.045, 0.046 V
+     - 0 of 59, 0 of 60
+     - 500, 766 s
+   * - tt, 1.62 V
+     - 15, 15
+     - 1.96, 2.08 deg
+     - 13.376, 13.370 mA
+     - 0.039, 0.039 V
+     - 0 of 61, 0 of 61
+     - 486, 881 s
+   * - tt, 1.98 V
+     - 15, 15
+     - 1.99, 2.12 deg
+     - 16.429, 16.421 mA
+     - 0.053, 0.053 V
+     - 0 of 60, 0 of 60
+     - 605, 944 s
+   * - ss_hot, 1.62 V
+     - 15, 15
+     - 9.19, 9.07 deg
+     - 13.119, 13.119 mA
+     - 0.029, 0.030 V
+     - 0 of 73, 0 of 73
+     - 509, 936 s
+   * - ss_hot, 1.98 V
+     - 15, 14
+     - 9.14, 3.28 deg
+     - 16.141, 16.307 mA
+     - 0.042, 0.044 V
+     - 0 of 73, 0 of 73
+     - 555, 930 s
+   * - ss_cold, 1.62 V
+     - 17, 17
+     - 1.89, 2.01 deg
+     - 13.372, 13.366 mA
+     - 0.041, 0.041 V
+     - 0 of 78, 0 of 81
+     - 518, 980 s
+   * - ss_cold, 1.98 V
+     - 17, 17
+     - 1.91, 2.02 deg
+     - 16.441, 16.434 mA
+     - 0.054, 0.054 V
+     - 0 of 74, 0 of 77
+     - 611, 970 s
+   * - ff_cold, 1.62 V
+     - 17, 17
+     - 2.26, 2.37 deg
+     - 13.472, 13.466 mA
+     - 0.044, 0.045 V
+     - 0 of 73, 0 of 74
+     - 571, 988 s
+   * - ff_cold, 1.98 V
+     - 17, 17
+     - 2.28, 2.38 deg
+     - 16.522, 16.515 mA
+     - 0.062, 0.060 V
+     - 0 of 74, 0 of 75
+     - 708, 1049 s
+
+No run had an odd DRV half period in its search. At ss_hot and 1.98 V the
+search ended at code 15 where the 0.1 ns cap had ended at 14. Neither run
+misread a vote, and the same corner at 1.62 V ends at 15 at both settings,
+so this is a code boundary that the votes split on, moved by the tank's and
+the comparator's timing under the coarser step outside the windows, not a
+flop decision. The row's worst case stays ss_hot at 1.62 V (9.19 deg). The
+comparison with the 0.1 ns cap, a quarter of the new cap outside the
+windows, stands in for a run at half the new setting, which was not made.
+Every figure of the other benches was the same to the last digit. The
+whole run took 2094 s (34.9 min) and 13,836 s of CPU, against 2688 s and
+18,492 s before.
 
 Two other changes were tried and not kept. `.options klu`, which had saved
 13 % of a link run's CPU before the selector grew, stopped the tt link at

@@ -310,7 +310,9 @@ with what was done and the run that now covers it.
      - The step was measured on the failing case and the longest link case
        first. The sampler fault is aimed at the sampler's delay row, one
        run at tt, and still moves the model's t_sample (14.998 to
-       12.817 ns)
+       12.817 ns). Once the QPSK selector had doubled a link run's CPU,
+       the link stepped finely only around SCLK during its search (design
+       notes, section 12.6)
      - CI wall time and run spans in the README
    * - Drawing quad_sampler breaks the model's chain unless the layout
        labels SCLK and D1, and wiring on the RC node moves the decision

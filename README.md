@@ -41,17 +41,17 @@ the margins, the model's long records and the plots.
 | Figure | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|
 | Coil current at the fundamental | at least 13 mA pp at 1.62 V | 13.12 mA pp | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
-| Tank beyond the chip's rails | at most 0.2 V at 1.98 V | 0.060 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
-| Chip VDD and VSS bounce beside it | printed | 0.024 V and 0.021 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
-| Tank pad clamp conduction, worst carrier cycle | at most 1 uA (own row) | 0.6 nA | tt, 1.62 V | extracted core | `.ci/run` (link) |
-| Third harmonic of coil current | at most -30 dBc | -57.1 dBc | tt, 1.62 V | extracted core | `.ci/run` (link) |
+| Tank beyond the chip's rails | at most 0.2 V at 1.98 V | 0.062 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
+| Chip VDD and VSS bounce beside it | printed | 0.022 V and 0.021 V | ff_cold, 1.98 V | extracted core | `.ci/run` (link) |
+| Tank pad clamp conduction, worst carrier cycle | at most 1 uA (own row) | 1.6 nA | ss_cold, 1.98 V | extracted core | `.ci/run` (link) |
+| Third harmonic of coil current | at most -30 dBc | -56.9 dBc | tt, 1.62 V | extracted core | `.ci/run` (link) |
 | Envelope back to 80 % after a reversal | at most 350 ns | 306 ns | ss_hot, 1.98 V | extracted core | `.ci/run` (link) |
 | Symbol errors after in-circuit trim | 0 | 0 of 12 | every corner, 1.62 and 1.98 V, and tt at 1.8 V | extracted core | `.ci/run` (link) |
-| Average power, random BPSK | at most 1600 uW | 650.5 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
-| Steady carrier's power | printed | 797.2 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
+| Average power, random BPSK | at most 1600 uW | 650.7 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
+| Steady carrier's power | printed | 797.3 uW | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
 | Energy per bit (stretch) | at most 0.36 nJ | 0.260 nJ | tt, 1.8 V, 27 C | extracted core | `.ci/run` (link) |
-| Residual tank phase after the in-circuit search (own row) | at most 12 deg | 9.07 deg | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
-| Search votes that PD read against ZC (own row) | 0 | 0 of 60 to 81 judged | every corner, 1.62 and 1.98 V, and tt at 1.8 V | extracted core | `.ci/run` (link) |
+| Residual tank phase after the in-circuit search (own row) | at most 12 deg | 9.19 deg | ss_hot, 1.62 V | extracted core | `.ci/run` (link) |
+| Search votes that PD read against ZC (own row) | 0 | 0 of 59 to 78 judged | every corner, 1.62 and 1.98 V, and tt at 1.8 V | extracted core | `.ci/run` (link) |
 | DRV half periods other than 25 ns (own rows) | 0 | 0 | search, trim and model carriers, driver carrier | extracted core | `.ci/run` (link, trim, model, driver) |
 | DRV duty cycle, untrimmed | 50 +/- 1.5 % | 50.37 % | ss_cold | extracted core | `.ci/run` (driver) |
 | DRV duty cycle, 10 mismatch samples | 50 +/- 1.5 % | 50.23 % | tt | extracted core | `.ci/run` (driver) |
@@ -77,12 +77,12 @@ the margins, the model's long records and the plots.
 | FSM setup and hold slack, 5 % derate | at least 0 ns | 3.244 ns and 0.156 ns | slow and fast | routed FSM | `.ci/run` (fsm_flow) |
 
 The worst coil current comes from an in-circuit search that ended one code
-later than the model's choice, 9.1 deg off resonance, which costs about
-1 % of the current. At tt the coil carries 14.90 mA pp for 650.5 uW with
+later than the model's choice, 9.2 deg off resonance, which costs about
+1 % of the current. At tt the coil carries 14.91 mA pp for 650.7 uW with
 random BPSK, about 23 uA pp per uW. The model's record of 1000 PRBS
 symbols at the same corner gives 667.5 uW and 0.267 nJ a bit (`make
 plots`, datasheet section 7). The in-circuit trim of the link bench lands
-at codes 14 to 17 at 1.0 uH, and at the codes of section 2 across the coil
+at codes 15 to 17 at 1.0 uH, and at the codes of section 2 across the coil
 range. The FSM searching on the model chooses
 8 to 26 over the three coils and four corners (tt: 24, 15 and 8 for 0.9,
 1.0 and 1.1 uH). TX_EN must stay low until 5 ms after VDD is stable, so
@@ -137,7 +137,8 @@ runs the link bench at L1 of 0.90, 0.95, 1.00, 1.05 and 1.10 uH at every
 corner and both supply ends with the output core extracted, beside the trim
 bench at each case for the model's code, and gathers both in one table.
 Its recorded run, made on the BPSK phase selector that preceded the QPSK
-mode and not re-run since, gave the table below. Today's selector brings PH
+mode with the link at a 0.1 ns step cap, and not re-run since, gave the
+table below. Today's selector brings PH
 to DRV within 0.02 ns of that one and draws about 7 uW more at tt (design
 notes, section 12). Each
 cell gives the in-circuit code and the model's code, the residual phase
@@ -231,56 +232,52 @@ and `doc/layout_cap_bank.png`, made from the built GDS by `make layout-png`.
 
 ## 5. Sign-off time
 
-The whole `.ci/run` of section 6 took 2688 s (44.8 min) of wall time on 8
-cores and 18,492 s of CPU (user and system), 86 % of the 8 cores, over the
-40 minutes that the project allows it. The macro's configuration took
-2407 s for its rows and 246 s for its four planted faults. The table gives
-each bench's runs, each run's span from its first file to its last on 8
-busy cores (one ngspice or Icarus thread a run, so the span bounds its
-CPU), and its time-out.
+The whole `.ci/run` of section 6 took 2094 s (34.9 min) of wall time on 8
+cores and 13,836 s of CPU (user and system), 83 % of the 8 cores. The
+macro's configuration took 1742 s for its rows and 196 s for its four
+planted faults. The table gives each bench's runs, each run's span from its
+first file to its last on 8 busy cores (one ngspice or Icarus thread a run,
+so the span bounds its CPU), and its time-out.
 
 | Bench | Runs | Each | In all | Time-out |
 |---|---|---|---|---|
-| link | 9 | 767 to 1049 s | 8448 s | 40 min |
-| qpsk | 9 | 422 to 570 s | 4292 s | 30 min |
-| trim | 12 | 145 to 193 s | 1948 s | 30 min |
-| model | 4 | 274 to 386 s | 1251 s | 30 min |
-| driver | 14 | 41 to 65 s | 761 s | 10 min |
-| driver_qpsk | 4 | 88 to 123 s | 410 s | 10 min |
-| driver_modes | 4 | 77 to 102 s | 355 s | 10 min |
-| quad_sampler | 4 | 73 to 79 s | 298 s | 10 min |
-| fsm_flow | 1 | 95 s | 95 s | 15 min |
-| fsm | 1 | 9 s | 9 s | 5 min |
-| bias | 4 | 4 s | 16 s | 10 min |
+| link | 9 | 487 to 709 s | 5066 s | 40 min |
+| qpsk | 9 | 305 to 438 s | 3286 s | 30 min |
+| trim | 12 | 121 to 176 s | 1753 s | 30 min |
+| model | 4 | 248 to 320 s | 1085 s | 30 min |
+| driver | 14 | 46 to 63 s | 740 s | 10 min |
+| driver_qpsk | 4 | 80 to 106 s | 377 s | 10 min |
+| driver_modes | 4 | 72 to 88 s | 320 s | 10 min |
+| quad_sampler | 4 | 67 to 83 s | 302 s | 10 min |
+| fsm_flow | 1 | 105 s | 105 s | 15 min |
+| fsm | 1 | 12 s | 12 s | 5 min |
+| bias | 4 | 4 to 5 s | 17 s | 10 min |
 | fsm_reset | 1 | 0 s | 0 s | 5 min |
 
-A link run's span is taken from the start of its ngspice run, because one
-of the nine waited 917 s for a free core before it started. The QPSK phase
-selector about doubled a link run's CPU (design notes, section 12.3), and
-the link runs took 917 to 1081 s in an earlier whole run with the same
-circuits, so the link's time-out is 40 minutes and each run stays within
-half of it. That earlier run, with the tests and the other configurations
-run after the macro's instead of beside it and the QPSK driver bench as one
-run, took 2536 s (42.3 min) and 16,551 s of CPU, with the same figures to
-the last digit. Neither meets the 40 minutes, and the miss is listed in
-section 6.
+A link run's span is taken from the start of its ngspice run. The link
+steps at 0.4 ns with breakpoints around every SCLK edge of its search
+(design notes, section 12.6), where the previous whole run stepped it at
+0.1 ns throughout: its nine runs then took 767 to 1049 s, and that run took
+2688 s (44.8 min) and 18,492 s of CPU with the tests and the small
+configurations beside the macro's. Every figure outside the link, but the
+flow's own CPU, is the same to the last digit in both runs. Every run stays within half its
+time-out.
 
 ## 6. Continuous integration
 
 `.ci/run` installs what it uses, checks for the machine's tools (ngspice,
 Icarus, Verilator, Magic, OpenROAD, Yosys, `$PDK_ROOT` and `$FLOW_HOME`),
 builds the co-simulation models, the layout and the merged extraction, then
-runs the tests and `signoff run` on each configuration in `signoff/` side
-by side, prints each log whole, and prints the pending list. Its recorded
-run, on a clean clone with an empty HOME, passed 320 tests and ended
-SIGNOFF PASS for every configuration, the macro's: "SIGNOFF PASS
-dock_coil: 3 passed; not applicable: logic, liberty, arcs, reference,
-rebuilt, goals", with 38 of 38 rows and its four planted faults caught, and
-output_stage's layout fault caught in its own configuration. The pending
-list is empty. The run took 44.8 minutes on 8 cores, over the 40 minutes
-that the project allows `.ci/run`. Running the tests and the small
-configurations beside the macro's cost more CPU in every run than it saved
-(section 5).
+runs the tests and `signoff run` on each configuration in `signoff/`, one
+after another, and prints the pending list. Its recorded run, on a clean
+clone with an empty HOME at the commit that brought the link's step of
+section 5, passed 323 tests and ended SIGNOFF PASS for every
+configuration, the macro's: "SIGNOFF PASS dock_coil: 3 passed; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals", with 38 of
+38 rows and its four planted faults caught, and output_stage's layout fault
+caught in its own configuration. The pending list is empty. The run took
+34.9 minutes on 8 cores, within the 40 minutes that the project allows
+`.ci/run`.
 
 ## 7. Use
 
