@@ -11,7 +11,7 @@ import numpy as np
 from .characterise import SimulationError, run_deck, write_deck
 from .figures import DUTY_SKIP_PERIODS, duty_cycle
 from .qpsk import GRAY_PAIRS, PATTERN, QUARTER_DEG
-from .report import print_figures
+from .report import figures_main
 from .transistor_runs import CLOCK_PERIOD, clock_edge, step_source
 from .waveform import InputError, crossings, read_params, read_record
 
@@ -195,18 +195,16 @@ def check_pins(record, vdd, changes):
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
+
+    def compute():
+        folder = os.environ.get("SIGNOFF_DIR")
         if len(arguments) != 1 or arguments[0] not in PARTS:
             raise InputError(f"give one part of {', '.join(PARTS)}")
         if not folder:
             raise SimulationError("SIGNOFF_DIR is not set")
-        results = driver_qpsk_bench(Path(folder), arguments[0])
-    except (SimulationError, InputError, OSError) as error:
-        print(f"dockcoil.driver_qpsk: {error}", file=sys.stderr)
-        return 1
-    print_figures(results)
-    return 0
+        return driver_qpsk_bench(Path(folder), arguments[0])
+
+    return figures_main("dockcoil.driver_qpsk", compute, (SimulationError, InputError, OSError))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import model
 from .process import FSM_SOURCES, HD_DEFINES, environment_path, kit_models, run
-from .report import print_figures
+from .report import figures_main
 from .waveform import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -247,13 +247,8 @@ def main(argv=None):
     parser.add_argument("command", choices=sorted(COMMANDS))
     arguments = parser.parse_args(argv)
     measure, default = COMMANDS[arguments.command]
-    try:
-        results = measure(output_folder(default))
-    except (InputError, OSError) as error:
-        print(f"dockcoil.logic {arguments.command}: {error}", file=sys.stderr)
-        return 1
-    print_figures(results)
-    return 0
+    return figures_main(f"dockcoil.logic {arguments.command}",
+                        lambda: measure(output_folder(default)), (InputError, OSError))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import characterise, model, qpsk, transistor_runs
-from .report import print_figures
+from .report import figures_main
 from .waveform import InputError
 
 
@@ -132,13 +132,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dockcoil.model_bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
-    try:
-        results = BENCHES[arguments.bench](corner_folder())
-    except (InputError, RuntimeError, OSError, KeyError, ValueError) as error:
-        print(f"dockcoil.model_bench {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    print_figures(results)
-    return 0
+    return figures_main(f"dockcoil.model_bench {arguments.bench}",
+                        lambda: BENCHES[arguments.bench](corner_folder()),
+                        (InputError, RuntimeError, OSError, KeyError, ValueError))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import figures
-from .report import print_figures
+from .report import figures_main
 from .waveform import InputError, read_params, read_record
 
 BENCHES = {
@@ -31,13 +31,9 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?",
                         default=os.environ.get("SIGNOFF_DIR") or ".")
     arguments = parser.parse_args(argv)
-    try:
-        results = evaluate(arguments.bench, arguments.folder)
-    except (InputError, OSError, UnicodeDecodeError) as error:
-        print(f"dockcoil.post {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    print_figures(results)
-    return 0
+    return figures_main(f"dockcoil.post {arguments.bench}",
+                        lambda: evaluate(arguments.bench, arguments.folder),
+                        (InputError, OSError, UnicodeDecodeError))
 
 
 if __name__ == "__main__":

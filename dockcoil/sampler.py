@@ -11,7 +11,7 @@ import numpy as np
 from .characterise import SimulationError, run_deck, write_deck
 from .figures import LOGIC_SHARE
 from .model import spice_number
-from .report import print_figures
+from .report import figures_main
 from .waveform import InputError, crossings, read_params, read_record
 
 COLUMNS = ("clk40", "zc", "pd", "sclk")
@@ -185,18 +185,15 @@ def write_deck_run(folder, source, stop, step_cap, reltol):
 
 
 def main(argv=None):
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
+    def compute():
+        folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise SimulationError("SIGNOFF_DIR is not set")
         step = spice_number(os.environ.get("SIGNOFF_STEP_CAP", "20p"))
         reltol = spice_number(os.environ.get("SIGNOFF_RELTOL", "1e-4"))
-        results = sampler_bench(folder, step, reltol)
-    except (SimulationError, InputError, OSError) as error:
-        print(f"dockcoil.sampler: {error}", file=sys.stderr)
-        return 1
-    print_figures(results)
-    return 0
+        return sampler_bench(folder, step, reltol)
+
+    return figures_main("dockcoil.sampler", compute, (SimulationError, InputError, OSError))
 
 
 if __name__ == "__main__":
