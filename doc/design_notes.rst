@@ -1420,3 +1420,16 @@ finished after 9.5 minutes of CPU where it takes about one. Running the
 tests and the small configurations beside the macro's sign-off (note 12.3)
 made every bench run slower, so `.ci/run` runs them one after another
 again.
+
+12.7 A comment glued to a value stopped every macro bench
+----------------------------------------------------------
+
+The size comments added beside the phase selector's inverter were written
+with no space before their `$`. ngspice and the sign-off's netlist reader
+take a `$` as the start of a comment only after white space, so the
+comment's words stayed on the device line and its last word, "edges", was
+read as the name of a subcircuit. Every bench that holds the selector then
+failed in a whole `.ci/run`, although the tests had passed and two scratch
+runs of the selector had given the same figures. The two lines now have the
+space, and a test (tests/test_netlists.py) fails on any in-line comment
+glued to a value in the netlists and benches.
