@@ -35,17 +35,15 @@ The block diagram shows the signal path and the board parts.
               v TRIM_CODE[4:0], TRIM_DONE, TRIM_RANGE
 
 At the typical corner the coil carries 14.91 mA pp at the fundamental for
-650.7 uW of average power with random BPSK, about 23 uA pp per uW, and
-0.260 nJ a bit (link bench at tt and 1.8 V, extracted core, `.ci/run`). The
-steady carrier alone draws 797.3 uW, and the model's record of 1000 PRBS
-symbols gives 667.5 uW and 0.267 nJ a bit (section 7). QPSK carries two
-bits a symbol for about the same power, 649.8 uW and 0.130 nJ a bit on the
-qpsk bench at tt and 1.8 V (section 9).
+725.2 uW of average power with random BPSK, about 21 uA pp per uW, and
+0.290 nJ a bit (link bench at tt and 1.8 V, extracted leaves, `.ci/run`).
+The steady carrier alone draws 869.3 uW. QPSK carries two bits a symbol
+for about the same power, 725.5 uW and 0.145 nJ a bit on the qpsk bench at
+tt and 1.8 V (extracted leaves, `.ci/run`, section 9).
 
-The output core (output_stage, zc_comparator and cap_bank) is drawn in
-Magic and simulated from its extracted layout, capacitance only. The other
-blocks are simulated from their schematics with estimated wire loads, and
-the FSM runs as RTL in co-simulation. "Extracted core" below means this mix.
+Every analog leaf is drawn in Magic and simulated from its extraction,
+capacitance only, with estimated wire loads on the routing between the
+leaves, and the FSM runs as RTL in co-simulation.
 
 2. Pins
 =======
@@ -212,10 +210,11 @@ extracted bank moved every code down (section 3.4).
 
 The two-trap board of the previous release (L3, C3, L5, C5, C_D of 6.2 pF
 +/- 2 %) stays supported on the same macro. The table compares the two
-from one batch of runs on the extracted core (design notes, section 10.7),
-made with C_D of 5.75 pF on the four-trap board and the links at a 0.4 ns
-step, before the steps of design notes section 11. That batch was not
-re-run.
+from one batch of runs with only the output core (output_stage,
+zc_comparator and cap_bank) drawn and extracted (design notes, section
+10.7), made with C_D of 5.75 pF on the four-trap board and the links at a
+0.4 ns step, before the steps of design notes section 11. That batch was
+not re-run.
 
 =============================================  ===============  ===============
 Figure                                         Two traps        Four traps
@@ -289,24 +288,27 @@ Comparator offset              comparator_offset        +/- 10 mV        9.249 m
 Smallest bank step             bank_step                >= 0.4 pF        0.638 pF       tt, 3 sigma of 30              0.238 pF        extracted block   `.ci/run` (cap_bank)
 =============================  =======================  ===============  =============  =============================  ==============  ================  =========================
 
-Average power and energy per bit are taken on 12 PRBS7 symbols that
-reverse at 6 of their 12 starts, as random data does. The last three rows
-are judged on each block alone from its layout. For residual phase the FSM
-chooses the code on the model, and the phase is measured on the extracted
-core at that code. The in-circuit residual phase is that of the link's own
-search, the production trim, read over the last 10 periods of the carrier
-that follows it, where the tank must have settled within 1 % between the
-last two fives of periods. A search vote counts as misread when PD, half a
-period after SCLK, differs from ZC at SCLK while ZC's edge lies more than
-0.3 ns before or 0.15 ns after SCLK, and a DRV half period counts as odd
-when it is more than 2.5 ns from 25 ns where no reversal is sent. The
-sampler rows come from its own bench at a 20 ps step cap (section 8). The
-QPSK rows come from the qpsk, driver_qpsk and driver_modes benches of
-section 9. The specification asks for the
-third harmonic and the envelope on the schematic, but they come from the
-same link runs as the other rows, and no schematic run of them is recorded.
-The average power leaves out the FSM's logic, which runs as RTL. OpenSTA
-puts it at about 26 uW in transmit mode with the clock gated (design notes,
+Average power and energy per bit are taken on 12 PRBS7 symbols that reverse
+at 6 of their 12 starts, as random data does. The last three rows are
+judged on each block alone from its layout. The residual tank phase is the
+angle of TANK's fundamental against the Norton current of the drive path
+(DRV's fundamental divided by the impedance of its bond wire, traps and C_D
+at 20 MHz), so it is zero where the coil current peaks. For the
+residual_phase row the FSM chooses the code on the model, and the phase is
+measured on the extracted leaves at that code. The in-circuit residual
+phase is that of the link's own search, the production trim, read over the
+last 10 periods of the carrier that follows it, where the tank must have
+settled within 1 % between the last two fives of periods. A search vote
+counts as misread when PD, half a period after SCLK, differs from ZC at
+SCLK while ZC's edge lies more than 0.3 ns before or 0.15 ns after SCLK,
+and a DRV half period counts as odd when it is more than 2.5 ns from 25 ns
+where no reversal is sent. The sampler rows come from its own bench at a
+20 ps step cap (section 8). The QPSK rows come from the qpsk, driver_qpsk and
+driver_modes benches of section 9. The specification asks for the third
+harmonic and the envelope on the schematic, but they come from the same
+link runs as the other rows, and no schematic run of them is recorded. The
+average power leaves out the FSM's logic, which runs as RTL. OpenSTA puts
+it at about 26 uW in transmit mode with the clock gated (design notes,
 section 8.5), an estimate and not a simulated figure.
 
 6. Corner crossings and the coil range
@@ -393,9 +395,12 @@ plus the harmonics, the switching energy of drivers and logic, and static
 power. R_on, delays, energies and the TANK and bank admittances come from
 block simulations that each bench runs at the same corner.
 
-The model bench runs the model and the extracted core with the link's
-12-symbol PRBS pattern at the code that the FSM chose on the model, and
-compares their average power. The table gives the result at the four corners.
+The model bench runs the model and the macro with its extracted leaves on
+the link's 12-symbol PRBS pattern at the code that the FSM chose on the
+model, and compares their average power. In the recorded `.ci/run` with
+every leaf extracted the model read 4.162 % high at ff_cold, the worst of
+the four corners. The table gives the four corners from the earlier recorded
+`.ci/run` with only the output core drawn, which was not re-run.
 
 =======  ===========  ================  ======  =======  =================
 Corner   Model power  Transistor power  Error   Limit    Run
@@ -406,17 +411,21 @@ ss_cold  543.5 uW     535.3 uW          1.54 %  <= 10 %  `.ci/run` (model)
 ff_cold  830.9 uW     790.4 uW          5.13 %  <= 10 %  `.ci/run` (model)
 =======  ===========  ================  ======  =======  =================
 
-The codes were 15, 14, 16 and 17. The coil current agreed within 1.6 %
-(14.83 against 14.65 mA pp at tt). The model reads high on power at every
-corner, by 8 to 41 uW, and the difference was not traced further. The FSM's
-search on the model lands within a code of the in-circuit search (15 at tt
-and 1.0 uH on both; at ss_hot and 1.62 V 14 on the model and 15 in
-circuit). The model takes none to four
+In that run the codes were 15, 14, 16 and 17, and the coil current agreed
+within 1.6 % (14.83 against 14.65 mA pp at tt). The model read high on
+power at every corner, by 8 to 41 uW, and the difference was not traced
+further. The FSM's search on the model lands within a code of the
+in-circuit search (15 at tt and 1.0 uH on both; at ss_hot and 1.62 V 14 on
+the model and 15 in circuit). The model takes none to four
 traps, each with its own L, C and Q on its command line, so both boards run
 on it (design notes, section 10.5).
 
 The records too long for the transistors run on the model alone, each as a
-make target. The table gives their recorded results.
+make target. The table gives their results with the block values of tt
+from the model bench run of the table above, which were not re-run with
+every leaf drawn. The search over 41 coils alone was re-run with the
+drawn leaves' block values at tt, when the sampler was centred again
+(design notes, section 13.10).
 
 ===============================================  ==============================================  ==============  ==========================================
 Record                                           Figures                                         Make target     Result
@@ -426,32 +435,29 @@ All 32 codes, HALF off and on                    phase, coil current, tank swing
 1000 PRBS symbols at the trimmed code (15)       average power, energy per bit, coil current     model-records   668 uW, 0.267 nJ a bit, 14.83 mA pp
 1000 random QPSK symbols at the same code        average power, energy per bit, received phase   model-records   673 uW, 0.135 nJ a bit, sigma 1.86 deg, worst 2.67 deg
 Supply from 1.62 to 1.98 V, 100 PRBS symbols     average power, coil current, tank swing         model-records   554 to 785 uW, 13.34 to 16.31 mA pp
-L1 from 0.9 to 1.1 uH in 41 steps, trimmed       residual phase, its mean                        model-records   mean -0.03 deg, -3.56 to +3.38 deg
+L1 from 0.9 to 1.1 uH in 41 steps, trimmed       residual phase, its mean                        model-records   mean -0.05 deg, -3.68 to +2.95 deg
 ===============================================  ==============================================  ==============  ==========================================
 
-No record shows a miss. They were run by `make plots` on the four-trap
-board, with the block values of tt from its own model bench run, with the
-output core extracted. That model bench run gave 666.7 uW on the model
-against 650.8 uW on the transistors (2.43 %). The QPSK record costs what
-the PRBS record costs a symbol within 1 %, for twice the bits, as random
-QPSK steps by 0, 90, 180 and 270 deg equally often. Its received phase is
-read at each symbol's last carrier period after the common rotation is
-removed.
-The model's tank swing does not include the DRV edge step or the rail
-bounce, so its overswing (at most 0.127 V at 1.1 uH and 1.8 V) is below the
-transistors' and is not used for the tank_overswing row. The supply sweep
-keeps the block values of tt and changes only the supply, so it shows the
-drive's slope and not a corner.
+No record shows a miss. They were run on the four-trap board. The QPSK
+record costs what the PRBS record costs a symbol within 1 %, for twice the
+bits, as random QPSK steps by 0, 90, 180 and 270 deg equally often. Its
+received phase is read at each symbol's last carrier period after the
+common rotation is removed. The model's tank swing does not include the DRV
+edge step or the rail bounce, so its overswing (at most 0.127 V at 1.1 uH
+and 1.8 V) is below the transistors' and is not used for the tank_overswing
+row. The supply sweep keeps the block values of tt and changes only the
+supply, so it shows the drive's slope and not a corner.
 
-The plots below are made by `make plots`.
+The plots below were made by `make plots` with only the output core drawn,
+and were not re-made with every leaf drawn.
 
 .. image:: plot_envelope.png
 
-Coil current envelope at tt, model bench, transistors (extracted core) and model.
+Coil current envelope at tt, model bench, transistors (output core extracted) and model.
 
 .. image:: plot_waveforms.png
 
-DRV and TANK at tt, L1 1.0 uH, trimmed code, trim bench, transistors (extracted core).
+DRV and TANK at tt, L1 1.0 uH, trimmed code, trim bench, transistors (output core extracted).
 
 .. image:: plot_trim.png
 
@@ -523,8 +529,12 @@ last 10 periods are the envelope reference, then 17 symbols that hold every
 pair of consecutive symbols once. A point is the coil current's phase over
 its symbol's last 4 carrier periods, and the phase error is read over the
 last period alone, both after the constellation's common rotation is
-removed. The table gives its figures at every
-corner and both supply ends (extracted core, `.ci/run`, qpsk).
+removed. In the recorded `.ci/run` with every leaf extracted all nine runs
+gave 0 symbol errors, the run at tt and 1.8 V took 725.5 uW and 0.145 nJ a
+bit, the worst phase error was 3.585 deg at tt and 1.98 V, and the slowest
+envelope 304.9 ns at ss_hot and 1.62 V. The table gives every corner and
+both supply ends from the earlier recorded `.ci/run` (qpsk) with only the
+output core drawn, which was not re-run.
 
 ===============  =============  ===========  ========  ============  ========  ============  ====  ===========  ========
 Corner, supply   Symbol errors  Phase error  Envelope  Coil current  Power     Energy a bit  Code  Model power  Rotation
@@ -540,26 +550,29 @@ ff_cold, 1.62 V  0 of 17        3.46 deg     286 ns    13.39 mA      525.3 uW  0
 ff_cold, 1.98 V  0 of 17        3.51 deg     303 ns    16.54 mA      788.9 uW  0.158 nJ      17    6.9 %        -1.6 deg
 ===============  =============  ===========  ========  ============  ========  ============  ====  ===========  ========
 
-Every run gave 0 symbol errors. The worst phase error, 3.51 deg at ff_cold
-and 1.98 V, falls on the same symbol at every corner, the 15th, a 90 deg
-step that follows two symbols at 180 deg, where the tank still carries the
-previous point. Angles are taken against the carrier before the first
-symbol, which already holds the trim's residual phase, so the common
-rotation left is small (0.2 to 2.8 deg). The model's power on the same
-pattern reads 3.2 to 6.9 % above the transistors (design notes, section
-12.5), and the model's record of 1000 random QPSK symbols is in section 7. A
-qpsk run took 422 to 570 s in the recorded CI run on 8 busy cores, 4292 s
-for its nine runs.
+In that run the worst phase error, 3.51 deg at ff_cold and 1.98 V, fell
+on the same symbol at every corner, the 15th, a 90 deg step that follows
+two symbols at 180 deg, where the tank still carries the previous point.
+Angles are taken against the carrier before the first symbol, which
+already holds the trim's residual phase, so the common rotation left was
+small (0.2 to 2.8 deg). The model's power on the same pattern read 3.2 to
+6.9 % above the transistors (design notes, section 12.5), and the model's
+record of 1000 random QPSK symbols is in section 7. A qpsk run took 359 to
+489 s in the recorded `.ci/run` with every leaf extracted, on 8 busy cores.
 
 The driver_qpsk bench runs the drive path with the board load through every
 step from every phase, each with its change 5 ns after a CLK40 rising edge
 and again 5 ns after a falling edge, then holds the carrier at 90 deg for
 its duty cycle. The driver_modes bench changes each of QPSK_EN (falling),
 TRIM_EN (rising) and TX_EN (falling) with the carrier at 90 and at 270 deg,
-in both halves of CLK40, and back. The table gives their figures
-(extracted core, `.ci/run`, driver_qpsk and driver_modes). A stretch is the
-longest half period after a step of that size, and TX_EN's figure is the
-half period that ends as DRV is held low.
+in both halves of CLK40, and back. In the recorded `.ci/run` with every
+leaf extracted the shortest pulse was 24.65 ns through the steps and
+24.68 ns through the mode pins, and the duty at 90 deg 50.40 %, each worst
+at ss_cold. The table gives their figures from the earlier recorded
+`.ci/run` (driver_qpsk and driver_modes) with only the output core drawn,
+which was not re-run. A stretch is the longest half period after a step
+of that size, and TX_EN's figure is the half period that ends as DRV is
+held low.
 
 =======  ===============  ===========================  ==============  ===============  ================  ====================
 Corner   Shortest, steps  Stretch at 90, 180, 270 deg  Duty at 90 deg  Shortest, modes  QPSK_EN, TRIM_EN  TX_EN at 90, 270 deg
@@ -573,11 +586,12 @@ ff_cold  24.86 ns         37.60, 50.10, 62.60 ns       50.23 %         24.85 ns 
 The plot shows the coil current's phase over each carrier period through
 the qpsk bench's pattern at tt and 1.8 V, with the sent points, after the
 common rotation is removed. Its angle falls by 90 deg for each quarter
-period of delay.
+period of delay. The plot was made by `make plots` with only the output
+core drawn, and was not re-made with every leaf drawn.
 
 .. image:: plot_qpsk.png
 
-Coil current angle through 17 QPSK symbols at tt, qpsk bench, transistors (extracted core).
+Coil current angle through 17 QPSK symbols at tt, qpsk bench, transistors (output core extracted).
 
 10. Layout
 ==========
@@ -663,9 +677,9 @@ The points below are unmet, estimated or not simulated.
   not across the coil range or at the process crossings. The coil range
   sweep, the C_D ends and the crossings of section 6 were run on the BPSK
   phase selector and not re-run on today's.
-* The model reads 3 to 7 % high on QPSK power against the transistors, more
-  than on BPSK, because it leaves out the stretched half period of each
-  step (design notes, section 12.5).
+* The model read 3 to 7 % high on QPSK power against the transistors in
+  the run of section 9's first table, more than on BPSK, because it leaves
+  out the stretched half period of each step (design notes, section 12.5).
 * The recorded `.ci/run` took 42.1 minutes on 8 cores, 2.1 minutes over the
   40 minutes that the project allows it.
 * The bias reference's current spreads from 7.86 to 14.65 uA at 3 sigma
