@@ -397,35 +397,33 @@ block simulations that each bench runs at the same corner.
 
 The model bench runs the model and the macro with its extracted leaves on
 the link's 12-symbol PRBS pattern at the code that the FSM chose on the
-model, and compares their average power. In the recorded `.ci/run` with
-every leaf extracted the model read 4.162 % high at ff_cold, the worst of
-the four corners. The table gives the four corners from the earlier recorded
-`.ci/run` with only the output core drawn, which was not re-run.
+model, and compares their average power. The table gives the result at
+the four corners (extracted leaves, `.ci/run`).
 
 =======  ===========  ================  ======  =======  =================
 Corner   Model power  Transistor power  Error   Limit    Run
 =======  ===========  ================  ======  =======  =================
-tt       666.7 uW     650.8 uW          2.43 %  <= 10 %  `.ci/run` (model)
-ss_hot   536.1 uW     526.1 uW          1.91 %  <= 10 %  `.ci/run` (model)
-ss_cold  543.5 uW     535.3 uW          1.54 %  <= 10 %  `.ci/run` (model)
-ff_cold  830.9 uW     790.4 uW          5.13 %  <= 10 %  `.ci/run` (model)
+tt       738.6 uW     725.3 uW          1.84 %  <= 10 %  `.ci/run` (model)
+ss_hot   594.2 uW     586.7 uW          1.28 %  <= 10 %  `.ci/run` (model)
+ss_cold  597.2 uW     590.8 uW          1.08 %  <= 10 %  `.ci/run` (model)
+ff_cold  918.2 uW     881.5 uW          4.16 %  <= 10 %  `.ci/run` (model)
 =======  ===========  ================  ======  =======  =================
 
-In that run the codes were 15, 14, 16 and 17, and the coil current agreed
-within 1.6 % (14.83 against 14.65 mA pp at tt). The model read high on
-power at every corner, by 8 to 41 uW, and the difference was not traced
-further. The FSM's search on the model lands within a code of the
-in-circuit search (15 at tt and 1.0 uH on both; at ss_hot and 1.62 V 14 on
-the model and 15 in circuit). The model takes none to four
-traps, each with its own L, C and Q on its command line, so both boards run
-on it (design notes, section 10.5).
+The codes were 15, 14, 17 and 17. The coil current agreed within 1.6 %
+(14.82 against 14.65 mA pp at tt). The model reads high on power at every
+corner, by 6 to 37 uW, and the difference was not traced further. The
+FSM's search on the model and the in-circuit search can end one code apart
+(section 11). The model takes none to four traps, each with its own L, C
+and Q on its command line, so both boards run on it (design notes, section
+10.5).
 
 The records too long for the transistors run on the model alone, each as a
 make target. The table gives their results with the block values of tt
-from the model bench run of the table above, which were not re-run with
-every leaf drawn. The search over 41 coils alone was re-run with the
-drawn leaves' block values at tt, when the sampler was centred again
-(design notes, section 13.10).
+from an earlier model bench run with only the output core drawn (666.7 uW
+on the model against 650.8 uW on the transistors), and they were not
+re-run with every leaf drawn. The search over 41 coils alone was re-run
+with the drawn leaves' block values at tt, when the sampler was centred
+again (design notes, section 13.10).
 
 ===============================================  ==============================================  ==============  ==========================================
 Record                                           Figures                                         Make target     Result
@@ -529,58 +527,52 @@ last 10 periods are the envelope reference, then 17 symbols that hold every
 pair of consecutive symbols once. A point is the coil current's phase over
 its symbol's last 4 carrier periods, and the phase error is read over the
 last period alone, both after the constellation's common rotation is
-removed. In the recorded `.ci/run` with every leaf extracted all nine runs
-gave 0 symbol errors, the run at tt and 1.8 V took 725.5 uW and 0.145 nJ a
-bit, the worst phase error was 3.585 deg at tt and 1.98 V, and the slowest
-envelope 304.9 ns at ss_hot and 1.62 V. The table gives every corner and
-both supply ends from the earlier recorded `.ci/run` (qpsk) with only the
-output core drawn, which was not re-run.
+removed. The table gives its figures at every corner and both supply ends
+(extracted leaves, `.ci/run`, qpsk).
 
 ===============  =============  ===========  ========  ============  ========  ============  ====  ===========  ========
 Corner, supply   Symbol errors  Phase error  Envelope  Coil current  Power     Energy a bit  Code  Model power  Rotation
 ===============  =============  ===========  ========  ============  ========  ============  ====  ===========  ========
-tt, 1.80 V       0 of 17        3.48 deg     302 ns    14.92 mA      649.8 uW  0.130 nJ      15    4.3 %        -1.5 deg
-tt, 1.62 V       0 of 17        3.40 deg     301 ns    13.38 mA      526.8 uW  0.105 nJ      15    3.2 %        -1.5 deg
-tt, 1.98 V       0 of 17        3.47 deg     302 ns    16.44 mA      790.3 uW  0.158 nJ      15    5.5 %        -1.4 deg
-ss_hot, 1.62 V   0 of 17        3.14 deg     304 ns    13.27 mA      526.8 uW  0.105 nJ      14    3.4 %        -0.2 deg
-ss_hot, 1.98 V   0 of 17        3.19 deg     305 ns    16.33 mA      790.8 uW  0.158 nJ      14    5.7 %        -0.2 deg
-ss_cold, 1.62 V  0 of 17        3.40 deg     286 ns    13.30 mA      533.1 uW  0.107 nJ      16    3.2 %        -2.6 deg
-ss_cold, 1.98 V  0 of 17        3.41 deg     303 ns    16.45 mA      783.9 uW  0.157 nJ      17    3.8 %        -1.5 deg
-ff_cold, 1.62 V  0 of 17        3.46 deg     286 ns    13.39 mA      525.3 uW  0.105 nJ      16    3.7 %        -2.8 deg
-ff_cold, 1.98 V  0 of 17        3.51 deg     303 ns    16.54 mA      788.9 uW  0.158 nJ      17    6.9 %        -1.6 deg
+tt, 1.80 V       0 of 17        3.55 deg     303 ns    14.92 mA      725.5 uW  0.145 nJ      15    3.3 %        -1.3 deg
+tt, 1.62 V       0 of 17        3.49 deg     302 ns    13.38 mA      588.1 uW  0.118 nJ      15    2.4 %        -1.4 deg
+tt, 1.98 V       0 of 17        3.59 deg     303 ns    16.44 mA      882.5 uW  0.176 nJ      15    4.5 %        -1.4 deg
+ss_hot, 1.62 V   0 of 17        3.28 deg     305 ns    13.27 mA      588.3 uW  0.118 nJ      14    2.5 %        -0.0 deg
+ss_hot, 1.98 V   0 of 17        3.33 deg     305 ns    16.33 mA      883.4 uW  0.177 nJ      14    4.6 %        -0.1 deg
+ss_cold, 1.62 V  0 of 17        3.52 deg     302 ns    13.38 mA      591.3 uW  0.118 nJ      17    2.4 %        -1.3 deg
+ss_cold, 1.98 V  0 of 17        3.56 deg     303 ns    16.45 mA      875.1 uW  0.175 nJ      17    2.9 %        -1.4 deg
+ff_cold, 1.62 V  0 of 17        3.53 deg     303 ns    13.48 mA      584.1 uW  0.117 nJ      17    2.9 %        -1.5 deg
+ff_cold, 1.98 V  0 of 17        3.53 deg     303 ns    16.54 mA      881.0 uW  0.176 nJ      17    5.7 %        -1.6 deg
 ===============  =============  ===========  ========  ============  ========  ============  ====  ===========  ========
 
-In that run the worst phase error, 3.51 deg at ff_cold and 1.98 V, fell
-on the same symbol at every corner, the 15th, a 90 deg step that follows
-two symbols at 180 deg, where the tank still carries the previous point.
-Angles are taken against the carrier before the first symbol, which
-already holds the trim's residual phase, so the common rotation left was
-small (0.2 to 2.8 deg). The model's power on the same pattern read 3.2 to
-6.9 % above the transistors (design notes, section 12.5), and the model's
-record of 1000 random QPSK symbols is in section 7. A qpsk run took 359 to
-489 s in the recorded `.ci/run` with every leaf extracted, on 8 busy cores.
+Every run gave 0 symbol errors. The worst phase error, 3.59 deg at tt and
+1.98 V, falls on the 15th symbol, a 90 deg step that follows two symbols
+at 180 deg, where the tank still carries the previous point. The worst of
+every other run falls on the same symbol, except at ss_hot and 1.98 V,
+where it falls on the 3rd (3.33 deg). Angles are taken against the carrier
+before the first symbol, which already holds the trim's residual phase, so
+the common rotation left is small (0.0 to 1.6 deg). The model's power on the
+same pattern reads 2.4 to 5.7 % above the transistors (design notes,
+section 12.5), and the model's record of 1000 random QPSK symbols is in
+section 7. A qpsk run took 359 to 489 s in the recorded `.ci/run` on 8
+busy cores.
 
 The driver_qpsk bench runs the drive path with the board load through every
 step from every phase, each with its change 5 ns after a CLK40 rising edge
 and again 5 ns after a falling edge, then holds the carrier at 90 deg for
 its duty cycle. The driver_modes bench changes each of QPSK_EN (falling),
 TRIM_EN (rising) and TX_EN (falling) with the carrier at 90 and at 270 deg,
-in both halves of CLK40, and back. In the recorded `.ci/run` with every
-leaf extracted the shortest pulse was 24.65 ns through the steps and
-24.68 ns through the mode pins, and the duty at 90 deg 50.40 %, each worst
-at ss_cold. The table gives their figures from the earlier recorded
-`.ci/run` (driver_qpsk and driver_modes) with only the output core drawn,
-which was not re-run. A stretch is the longest half period after a step
-of that size, and TX_EN's figure is the half period that ends as DRV is
-held low.
+in both halves of CLK40, and back. The table gives their figures
+(extracted leaves, `.ci/run`, driver_qpsk and driver_modes). A stretch is
+the longest half period after a step of that size, and TX_EN's figure is
+the half period that ends as DRV is held low.
 
 =======  ===============  ===========================  ==============  ===============  ================  ====================
 Corner   Shortest, steps  Stretch at 90, 180, 270 deg  Duty at 90 deg  Shortest, modes  QPSK_EN, TRIM_EN  TX_EN at 90, 270 deg
 =======  ===============  ===========================  ==============  ===============  ================  ====================
-tt       24.81 ns         37.63, 50.14, 62.60 ns       50.26 %         24.84 ns         24.89 ns          62.55, 37.60 ns
-ss_hot   24.77 ns         37.65, 50.23, 62.58 ns       50.34 %         24.78 ns         24.86 ns          62.49, 37.62 ns
-ss_cold  24.62 ns         37.86, 50.33, 62.72 ns       50.55 %         24.62 ns         24.74 ns          62.59, 37.72 ns
-ff_cold  24.86 ns         37.60, 50.10, 62.60 ns       50.23 %         24.85 ns         24.94 ns          62.58, 37.55 ns
+tt       24.84 ns         37.67, 50.09, 62.58 ns       50.15 %         24.85 ns         24.86 ns          62.54, 37.61 ns
+ss_hot   24.76 ns         37.74, 50.13, 62.58 ns       50.17 %         24.79 ns         24.84 ns          62.54, 37.65 ns
+ss_cold  24.65 ns         37.81, 50.26, 62.65 ns       50.40 %         24.68 ns         24.69 ns          62.61, 37.71 ns
+ff_cold  24.86 ns         37.59, 50.07, 62.58 ns       50.06 %         24.91 ns         24.92 ns          62.50, 37.55 ns
 =======  ===============  ===========================  ==============  ===============  ================  ====================
 
 The plot shows the coil current's phase over each carrier period through
@@ -677,9 +669,9 @@ The points below are unmet, estimated or not simulated.
   not across the coil range or at the process crossings. The coil range
   sweep, the C_D ends and the crossings of section 6 were run on the BPSK
   phase selector and not re-run on today's.
-* The model read 3 to 7 % high on QPSK power against the transistors in
-  the run of section 9's first table, more than on BPSK, because it leaves
-  out the stretched half period of each step (design notes, section 12.5).
+* The model reads 2.4 to 5.7 % high on QPSK power against the transistors
+  (section 9), more than on BPSK, because it leaves out the stretched half
+  period of each step (design notes, section 12.5).
 * The recorded `.ci/run` took 42.1 minutes on 8 cores, 2.1 minutes over the
   40 minutes that the project allows it.
 * The bias reference's current spreads from 7.86 to 14.65 uA at 3 sigma

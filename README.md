@@ -98,9 +98,8 @@ At tt and 1.8 V the qpsk bench's 17 symbols, in which every step of 0, 90,
 record of 1000 random QPSK symbols, on the schematic leaves, gives 673.0 uW and 0.135 nJ a bit, with
 a received phase spread of 1.86 deg sigma and 2.67 deg at worst, beside
 0.267 nJ a bit for its 1000 PRBS symbols (`make model-qpsk-record`). On the
-qpsk bench's pattern the model read 3.2 to 6.9 % above the transistors,
-4.3 % at tt, in the earlier run with only the output core drawn (datasheet
-section 9). The phase selector of the QPSK mode is about three times the
+qpsk bench's pattern the model reads 2.4 to 5.7 % above the transistors,
+3.3 % at tt. The phase selector of the QPSK mode is about three times the
 BPSK one (252 transistors against 80), which about doubled the CPU of a
 link run (design notes, section 12.3).
 
