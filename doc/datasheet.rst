@@ -553,8 +553,7 @@ before the first symbol, which already holds the trim's residual phase, so
 the common rotation left is small (0.0 to 1.6 deg). The model's power on the
 same pattern reads 2.4 to 5.7 % above the transistors (design notes,
 section 12.5), and the model's record of 1000 random QPSK symbols is in
-section 7. A qpsk run took 359 to 489 s in the recorded `.ci/run` on 8
-busy cores.
+section 7.
 
 The driver_qpsk bench runs the drive path with the board load through every
 step from every phase, each with its change 5 ns after a CLK40 rising edge
@@ -673,7 +672,8 @@ The points below are unmet, estimated or not simulated.
   (section 9), more than on BPSK, because it leaves out the stretched half
   period of each step (design notes, section 12.5).
 * The recorded `.ci/run` took 42.1 minutes on 8 cores, 2.1 minutes over the
-  40 minutes that the project allows it.
+  40 minutes that the project allows it, and a second whole run of the
+  same design took 55.2 minutes (README, section 5).
 * The bias reference's current spreads from 7.86 to 14.65 uA at 3 sigma
   over 30 mismatch samples at tt (its row allows 7 to 17 uA). The
   comparator's offset and delay were characterised at 10 uA only and were

@@ -287,6 +287,15 @@ tt took 677 s of CPU where it had taken 346 s with schematic leaves, and
 KLU took 38 % off the link's first 3 us with the same time points (design
 notes, section 13.11).
 
+A second whole `.ci/run` on a clean clone of the same design gave every
+row's figure to the same digit, and the per-corner tables of datasheet
+sections 7 and 9 come from it. It took 3315 s (55.2 min) of wall time and
+21,324 s of CPU, 29 % more CPU for the same work, with link runs of 555 to
+890 s, qpsk runs of 415 to 524 s and model runs of 328 to 440 s, every run
+still within half its time-out. Its macro configuration ended "SIGNOFF
+PASS dock_coil: 2 passed", because the clone had no locked limits beside
+it to compare.
+
 ## 6. Continuous integration
 
 `.ci/run` installs what it uses, checks for the machine's tools (ngspice,
